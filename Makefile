@@ -1,6 +1,6 @@
 # rail: capacitor-less 1.2 V regulator for IHP SG13G2.
 #   make main                      set up, then run the main bench at typical (its figures)
-#   make test                      what CI runs: every configuration in signoff/, whole
+#   make test                      what CI runs: the pytest cases, then every configuration in signoff/, whole
 #   make sim BENCH=step CORNER=ss_hot RANGE=1     one bench at one corner
 #   make blocks                    the block benches (pump, clamp, cmp, replica, seq) at tt
 #   make stress                    rewrite the generated stress block of benches/main.sp
@@ -12,7 +12,7 @@ RANGE   ?= 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build main test sim blocks stress check-generated clean
+.PHONY: all build main test sim blocks stress check-generated clean plots
 
 all: build
 
@@ -41,9 +41,11 @@ blocks: build
 	@for b in pump clamp cmp replica seq; do for r in 1 0; do \
 	  $(SIGNOFF) sim signoff/rail.toml $$b --corner tt --at range_hi=$$r || exit 1; done; done
 
-# CI: build from source, then signoff run, whole, on each configuration; the pending list
-# and the run's time are printed; the exit code is signoff's.
+# CI: build from source, the pytest cases (the raw-file reader), then signoff run, whole,
+# on each configuration; the pending list and the run's time are printed; the exit code
+# is signoff's.
 test: build
+	$(PYTHON) -m pytest -q tests
 	@start=$$(date +%s); status=0; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=$$?; done; \
 	echo "== signoff/pending (items not yet met or built)"; cat signoff/pending; \
@@ -51,3 +53,11 @@ test: build
 
 clean:
 	rm -rf build
+
+# The datasheet's plots (docs/plots/*.png): the startup, ripple and step benches at tt,
+# then tools/plots.py (needs Debian's python3-matplotlib; not part of CI).
+plots: build
+	$(SIGNOFF) sim signoff/rail.toml startup --corner tt --at range_hi=1
+	$(SIGNOFF) sim signoff/rail.toml ripple --corner tt --at range_hi=0
+	$(SIGNOFF) sim signoff/rail.toml step --corner tt --at range_hi=1
+	$(PYTHON) tools/plots.py

@@ -14,6 +14,13 @@ ILOAD VOUT 0 {iload}
 .control
 save v(vout) v(xdut.vg)
 tran 1n 1.5u
+* The run must start from its preset: if the operating point failed, ngspice's transient
+* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+let vg_start = v(xdut.vg)[0]
+if abs(vg_start - 1.85) gt 0.02
+  echo "preset lost: VG starts at $&vg_start V, not 1.85 V"
+  quit 1
+end
 meas tran vout_mean avg v(vout) from=1u to=1.5u
 meas tran vg_mean avg v(xdut.vg) from=1u to=1.5u
 meas tran vout_pp_dc pp v(vout) from=1u to=1.5u

@@ -19,6 +19,13 @@ ILOAD VOUT 0 {iload}
 save v(vout) v(vg) i(vsup) @r.xdut.rws[i] @r.xdut.rwc[i] @r.xdut.rwk[i] @r.xdut.rwp[i] @r.xdut.rwo[i]
 save @n.xarr.xm2.nsg13_hv_nmos[ids]
 tran 1n 2u
+* The run must start from its preset: if the operating point failed, ngspice's transient
+* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+let vg_start = v(vg)[0]
+if abs(vg_start - 1.85) gt 0.02
+  echo "preset lost: VG starts at $&vg_start V, not 1.85 V"
+  quit 1
+end
 meas tran isup avg i(vsup) from=1u to=2u
 let i_load = @iload[dc]
 let idd_quiescent_ua = 1e6*(-isup - i_load)

@@ -14,8 +14,14 @@ REN ENS EN 1k
 ILOAD VOUT 0 10m
 .ic v(xdut.vg)=1.85
 .control
-save v(vout) v(vdd)
+save v(vout) v(vdd) v(xdut.vg)
 tran 10p 2u 1u 0.25n
+* The run must start from its preset: if the operating point failed, ngspice's transient
+* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+if abs(v(xdut.vg)[0] - 1.85) gt 0.02
+  echo "preset lost"
+  quit 1
+end
 linearize v(vout) v(vdd)
 * complex 100 MHz components over the 1 us window (exactly 100 periods)
 let w = 2*pi*100e6*time

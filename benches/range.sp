@@ -21,6 +21,13 @@ ILOAD VOUT 0 PWL(0 5m 2.0u 5m 2.0002u {iext} 2.3u {iext} 2.3002u 5m 2.6u 5m)
 .control
 save v(vout) v(xdut.vg)
 tran 0.5n 2.6u
+* The run must start from its preset: if the operating point failed, ngspice's transient
+* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+let vg_start = v(xdut.vg)[0]
+if abs(vg_start - 1.85) gt 0.02
+  echo "preset lost: VG starts at $&vg_start V, not 1.85 V"
+  quit 1
+end
 meas tran vout_min min v(vout) from=1.0u to=2.6u
 meas tran vout_max max v(vout) from=1.0u to=2.6u
 meas tran vout_before avg v(vout) from=0.6u to=1.0u

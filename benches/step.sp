@@ -21,6 +21,15 @@ ILOAD VOUT 0 PWL(0 {imid} 1.5u {imid} 1.5002u {ilo} 1.8u {ilo} 1.8002u {ihi}
 .control
 save v(vout) v(xdut.vg)
 tran 0.5n 3u
+* The run must start from its preset: if the operating point failed, ngspice's transient
+* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+let vg_start = v(xdut.vg)[0]
+if abs(vg_start - 1.85) gt 0.02
+  echo "preset lost: VG starts at $&vg_start V, not 1.85 V"
+  quit 1
+end
+* waveforms for the datasheet's plots (make plots), in the run's folder
+write step.raw v(vout) v(xdut.vg)
 meas tran vout_mid_mean avg v(vout) from=1u to=1.5u
 meas tran vout_min min v(vout) from=1.5u to=3u
 meas tran vout_max max v(vout) from=1.5u to=3u
