@@ -15,7 +15,7 @@ ILOAD VOUT 0 10m
 .ic v(xdut.vg)=1.85
 .control
 save v(vout) v(vdd) v(xdut.vg)
-tran 10p 2u 1u 0.25n
+tran 10p 2u 0 0.25n
 * The run must start from its preset: if the operating point failed, ngspice's transient
 * fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
 if abs(v(xdut.vg)[0] - 1.85) gt 0.02
@@ -23,21 +23,23 @@ if abs(v(xdut.vg)[0] - 1.85) gt 0.02
   quit 1
 end
 linearize v(vout) v(vdd)
-* complex 100 MHz components over the 1 us window (exactly 100 periods)
+* complex 100 MHz components over the window 1 to 2 us (exactly 100 periods)
+let win = time ge 1e-6
 let w = 2*pi*100e6*time
-let re_a = mean(v(vout)*cos(w))
-let im_a = mean(v(vout)*sin(w))
-let amp_sup = sqrt(mean(v(vdd)*cos(w))^2 + mean(v(vdd)*sin(w))^2)
+let re_a = mean(v(vout)*cos(w)*win)/mean(win)
+let im_a = mean(v(vout)*sin(w)*win)/mean(win)
+let amp_sup = sqrt((mean(v(vdd)*cos(w)*win)/mean(win))^2 + (mean(v(vdd)*sin(w)*win)/mean(win))^2)
 set re_a_s = $&re_a
 set im_a_s = $&im_a
 set amp_sup_s = $&amp_sup
 alterparam vrip=0
 reset
-tran 10p 2u 1u 0.25n
+tran 10p 2u 0 0.25n
 linearize v(vout)
+let win = time ge 1e-6
 let w = 2*pi*100e6*time
-let d_re = $re_a_s - mean(v(vout)*cos(w))
-let d_im = $im_a_s - mean(v(vout)*sin(w))
+let d_re = $re_a_s - mean(v(vout)*cos(w)*win)/mean(win)
+let d_im = $im_a_s - mean(v(vout)*sin(w)*win)/mean(win)
 let psrr_db = 20*log10($amp_sup_s/sqrt(d_re^2 + d_im^2))
 print psrr_db
 .endc

@@ -4,6 +4,9 @@
 Reads the startup, ripple and step benches' waveforms (schematic, tt) from their signoff
 run folders and writes small PNGs to docs/plots/. Needs matplotlib (Debian's
 python3-matplotlib). A missing or unreadable raw file is an error.
+
+    python3 tools/plots.py                         after make plots
+    python3 tools/plots.py build/signoff/rail/spec after a whole signoff run
 """
 import sys
 from pathlib import Path
@@ -21,6 +24,10 @@ OUT = ROOT / "docs" / "plots"
 
 
 def load(bench, where, name):
+    """From `make plots` (signoff sim), or from a whole run's folder given as argument."""
+    if len(sys.argv) > 1:
+        # a whole run names its folders tt_range_hi_1, signoff sim tt_range_hi_1.0
+        return rawfile.read(Path(sys.argv[1]) / bench / where.replace(".0", "") / name)
     return rawfile.read(SIM / f"rail.sim.{bench}" / "spec" / bench / where / name)
 
 
@@ -36,7 +43,7 @@ def main():
     ax[1].plot(t, d["v(xdut.xcore.vin)"], lw=0.4, label="VIN (pump input)")
     ax[1].set_ylabel("V"); ax[1].legend(loc="lower right", fontsize=7)
     ax[2].plot(t, d["v(xdut.xcore.boost)"], lw=0.8, label="BOOST")
-    ax[2].set_ylabel("V"); ax[2].set_xlabel("time after 0 (EN rises at 0.1 us), us")
+    ax[2].set_ylabel("V"); ax[2].set_xlabel("time, us (EN rises at 0.1 us)")
     ax[2].legend(loc="upper right", fontsize=7)
     fig.suptitle("Start-up from EN, high range, 120 ohm load, tt (schematic, startup bench)", fontsize=9)
     fig.tight_layout(); fig.savefig(OUT / "startup_tt.png", dpi=90); plt.close(fig)

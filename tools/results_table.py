@@ -8,7 +8,7 @@ markers in README.md. Each row: limit, the worst figure at each corner (over ran
 mismatch samples), met / missed / pending / not run, the netlist it came from, and the
 bench that made it. Fails if the run's figures are missing.
 
-    python3 tools/results_table.py [values.csv]
+    python3 tools/results_table.py [values.csv ...]
 """
 import csv
 import sys
@@ -22,9 +22,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ss_cold_hv", "ff_hot"]
 
 
 def main():
-    values = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/rail/spec/values.csv"
-    if not values.is_file():
-        raise SystemExit(f"{values}: no figures; run `make test` first")
+    files = [Path(a) for a in sys.argv[1:]] or [ROOT / "build/signoff/rail/spec/values.csv"]
+    for values in files:
+        if not values.is_file():
+            raise SystemExit(f"{values}: no figures; run `make test` first")
     limits = tomllib.loads((ROOT / "signoff/rail.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff/rail.toml").read_text())
     rows = limits.get("spec", []) + own.get("spec", [])
@@ -33,10 +34,11 @@ def main():
         if line.startswith("rail:spec:"):
             pending.add(line.split()[0].split(":")[2])
     figs = {}
-    with values.open() as f:
-        for r in csv.DictReader(f):
-            corner = r["where"].split()[0]
-            figs.setdefault(r["row"], {}).setdefault(corner, []).append((float(r["value"]), r["netlist"]))
+    for values in files:
+        with values.open() as f:
+            for r in csv.DictReader(f):
+                corner = r["where"].split()[0]
+                figs.setdefault(r["row"], {}).setdefault(corner, []).append((float(r["value"]), r["netlist"]))
     out = [BEGIN, "",
            "Figures from `signoff run signoff/rail.toml` (the whole run, `make test`), on the",
            "schematic (every block as transistors, estimated wire loads; the array is not drawn",
@@ -69,7 +71,7 @@ def main():
             ok &= not bad
             cells.append(f"{worst:.4g}" + (" (miss)" if bad else ""))
         if not seen:
-            status = "not run (pending)"
+            status = "not run (pending)" if name in pending else "no figure"
         elif ok:
             status = "met"
         else:

@@ -36,6 +36,19 @@ Not protected in this version: a short on VOUT (M1 would carry amps) and VREF fa
 See the README's table of results: every row of the specification with its limit and
 the worst figure at each corner, from `signoff run signoff/rail.toml` on the schematic.
 
+## Curves
+
+Schematic, tt, from the whole sign-off run's waveforms (`python3 tools/plots.py
+build/signoff/rail/spec` after `make test`, or `make plots`):
+
+- Start-up from EN, high range (startup bench): VG rises under BOOST (eight pump units)
+  until the first DOWN decision, then the loop's limit cycle; VIN moves between the
+  clamp's up and down levels. ![start-up](plots/startup_tt.png)
+- The limit cycle at the range floor, low range, 1.25 mA (ripple bench): VOUT, VIN
+  switching between its two levels, and the comparator's UP. ![ripple](plots/ripple_low_tt.png)
+- High-range load steps 5 -> 20 -> 5 mA with 200 ps edges (step bench).
+  ![steps](plots/step_high_tt.png)
+
 ## Quiescent current by block
 
 Schematic, iq bench (`signoff sim signoff/rail.toml iq --corner tt --at range_hi=R`),

@@ -67,3 +67,36 @@ regenerative stage's outputs. Fix: reverted; ss_hot stays at 3.15 ns (limit 3 ns
 Run: replica bench, tt, range high. Cause: the switches' drops. Fix: RH trimmed from
 115.5 to 114.7 um; I_M2 = 53.55 uA against (10 mA + 40 uA)/187.5 = 53.55 uA.
 
+## Whole circuit: the operating point failed with NaN on every node
+Run: dc bench, tt, range high, first integration. Cause: the idle pump units' top plates
+have no DC path (every device on them is off), so the matrix is singular at the operating
+point. Fix: rshunt in the configuration's ngspice options (10 GOhm from every node to
+ground, 0.2 nA at 2 V, far below every current of the loop; VG's weakest up capacity is
+4.8 uA).
+
+## Whole circuit: the rail settled 70 mV low through the comparator's kickback
+Run: dc bench (1 us), tt, range high. Seen: VOUT 1.13 V with VG 1.966 V; VFB kicked by
+-400 / +370 mV at each comparator edge, VREF's matched copy by -500 / +510 mV. Cause: the
+top level added 20 fF of wire on VFB that the comparator's VREF network did not carry
+(VFB's local wire is already in rail_replica, matched by VREFI's in rail_cmp), so the two
+inputs recovered from the kick at different rates and the decision carried 60 mV of
+offset. Fix: the extra VFB wire load removed from rail_top; VOUT 1.1996 V at tt. The
+kickback itself is large (the 20 um2 input pair's gates against an 83 kOhm source): the
+loop holds only because the two networks match.
+
+## Whole circuit: one mismatch sample started from the wrong state
+Run: dc bench, tt, range high, sample 3 of 8. Seen: VG stayed near 1 V and VOUT near
+1.03 V after 1.5 us. Cause: that sample's operating point failed, and ngspice's transient
+fallback drops the .ic, so VG started at 0.99 V instead of its 1.85 V preset and the loop
+had not climbed by the end of the run. Fix: rshunt 10 GOhm (1 TOhm before) lets the
+operating point converge with the preset held; and every preset bench now checks VG at
+t = 0 and prints no figure if the preset was lost, so such a run fails instead of
+reporting a wrong value.
+
+## Whole circuit: simulation time
+Run: dc bench, tt. Seen: 10 minutes for 3 us of circuit (about 360 PSP transistors,
+reltol 1e-4, 100 ps steps). Fix: the pump's six boost units as one instance of six in
+parallel (m = 6), ngspice's default reltol with gear, a 1 ns output step (0.5 ns where
+steps are judged), and shorter preset runs (dc 1.5 us, ripple and iq 2 us, startup
+10 us): about 1 minute a microsecond. The whole sign-off is still above the 30 minute aim.
+
