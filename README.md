@@ -50,7 +50,7 @@ list, with its reason); not run (no bench yet, on the pending list).
 | startup | <= 15 us | 3.144 | 5.726 | 4.974 | 3.593 | 1.872 | met | startup |
 | iq_high | <= 300 uA | 244.2 |  |  |  |  | met | iq |
 | iq_low | <= 150 uA | 129.1 |  |  |  |  | met | iq |
-| psrr_100mhz | >= 20 dB |  |  |  |  |  | no figure, stretch | psrr |
+| psrr_100mhz | >= 20 dB | 16.9 (miss) |  |  |  |  | missed, stretch | psrr |
 | model_agreement | <= 15 mV |  |  |  |  |  | not run (pending) | model |
 | main_tt | <= 120 mV | 67.88 |  |  |  |  | met | main |
 | main_corners | <= 120 mV | 67.88 | 63.58 | 77.52 | 63.7 | 69.79 | met | main |
@@ -76,7 +76,7 @@ row psrr_100mhz is missed (16.9 dB at 100 MHz against 20 dB, schematic, tt; the 
 drain conductance at L 0.45 um). Open findings of the design review (docs/review.md):
 switch gate-drive margins at ss_cold (R1, R2), the comparator's decision time at ss_hot
 and its mismatch offset (R4), VG's leakage through idle pump units (R5), the re-enable
-bench (R6), and the run's length (R10: 56 minutes on 8 cores against a 30 minute aim).
+bench (R6), and the run's length (R10: 54 minutes on 8 cores against a 30 minute aim).
 The comparator is a double-tail latch, where the specification names a StrongARM: the
 StrongARM decided a 4 mV input wrongly through its own kickback (docs/failures.md).
 

@@ -51,21 +51,21 @@ build/signoff/rail/spec` after `make test`, or `make plots`):
 
 ## Quiescent current by block
 
-Schematic, iq bench (`signoff sim signoff/rail.toml iq --corner tt --at range_hi=R`),
-tt, 1.8 V, 27 C, at the range-floor load; each share is the current in that block's VDD
+Schematic, iq bench of the whole sign-off run (`make test`; one run alone:
+`make sim BENCH=iq RANGE=1`), tt, 1.8 V, 27 C, at the range-floor load; each share is the current in that block's VDD
 feed wire; the replica's is M2's drain current; the rest is R1 and leakage.
 
 | block | high range, uA | low range, uA | plan's budget, high / low |
 |---|---|---|---|
-| rail_seq: clock buffer and tree, P1/P2, BOOST counter, segment enables | 25.6 | 26.0 | 55 / 35 with the pump's drivers |
+| rail_seq: clock buffer and tree, P1/P2, BOOST counter, segment enables | 25.7 | 26.1 | 55 / 35 with the pump's drivers |
 | rail_pump: its drivers and bottom-plate charge from VDD | 24.7 | 15.0 | (in the line above) |
-| rail_cmp | 21.9 | 23.2 | 25 / 20 |
-| rail_clamp, with the pump charge drawn through it | 76.6 | 41.0 | 85 / 45 |
+| rail_cmp | 22.0 | 23.4 | 25 / 20 |
+| rail_clamp, with the pump charge drawn through it | 77.7 | 40.9 | 85 / 45 |
 | replica branch (M2's drain current) | 53.5 | 13.4 | 55 / 15 |
 | R1 and the rest (leakage, the EN inverter) | 40.5 | 10.3 | 40 / 10 |
-| **total (the iq rows)** | **242.9** | **129.0** | limits 300 / 150 |
+| **total (the iq rows)** | **244.2** | **129.1** | limits 300 / 150 |
 
-In the low range rail_seq with the pump's drivers (41.0 uA) and rail_cmp (23.2 uA) are
+In the low range rail_seq with the pump's drivers (41.1 uA) and rail_cmp (23.4 uA) are
 over their shares of the plan's budget (35 and 20 uA); the total stays within the
 specification's 150 uA, inside the plan's reserve.
 

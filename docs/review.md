@@ -19,8 +19,8 @@ a row figure names its bench in `signoff run signoff/rail.toml` (README's table)
 | R6 | BOOST never arms after a re-enable or with EN high at power-up | seq bench (BOOST set by EN low, kept by 8 UPs, cleared by a DOWN, not set by 7); cmp bench (latch forced UP while EN low) | boost_after_en, boost_cleared, boost_stays_clear_7, boost_set_8 all 1 at tt, ss_cold, ss_hot, ss_cold_hv, ff_hot; UP = VDD, UPB = 0 with EN low at every corner run | met in the blocks; deferred: the re-enable bench (100 ns EN-low pulse under 20 mA, VDD ramp with EN high) as a recorded make target is not built |
 | R7 | short on VOUT, VREF far too high | none | none | deferred: outside the specification; the README and datasheet list both as absolute maximum conditions |
 | R8 | clamp cap and device stress at ss_cold_hv | pump bench, highest node; device_stress row (main bench: enable, start-up, steps, every corner) | VIN_up 1.497 V at ss_cold_hv (pump bench); device_stress 2.96 V at ss_cold_hv, 2.91 V ff_hot, 2.73 V tt (limit 3.3 V); devices on top plates and VG at L 0.6 um (NMOS) / 0.5 um (PMOS) | met |
-| R9 | rail_seq's budget left out the pump drivers and clock tree | iq bench, each block's share from its VDD feed wire, tt, uA high / low | total 244.2 / 129.1 (limits 300 / 150); rail_seq 25.6 / 26.0 and pump drivers 24.7 / 15.0 (plan 55 / 35 together); shares in the datasheet | met for the rows; in the low range rail_seq with the pump drivers (41 uA) and rail_cmp (23 uA) exceed their shares of the plan (35, 20), inside the reserve |
-| R10 | whole-circuit transients too long for CI | CI log: the run's time | dc, step, ripple, iq, psrr and range start from presets (VG 1.85 V, below every corner's settled value, so the loop climbs under BOOST) and run <= 3 us; startup (10 us) and main (16.7 us) from EN; the whole signoff run took 3380 s on 8 cores | open: 56 minutes against the 30 minute aim (about 1 minute of simulation a microsecond of circuit, 128 runs); on a 2-core machine it would exceed CI's time |
+| R9 | rail_seq's budget left out the pump drivers and clock tree | iq bench, each block's share from its VDD feed wire, tt, uA high / low | total 244.2 / 129.1 (limits 300 / 150); rail_seq 25.7 / 26.1 and pump drivers 24.7 / 15.0 (plan 55 / 35 together); shares in the datasheet | met for the rows; in the low range rail_seq with the pump drivers (41 uA) and rail_cmp (23.4 uA) exceed their shares of the plan (35, 20), inside the reserve |
+| R10 | whole-circuit transients too long for CI | CI log: the run's time | dc, step, ripple, iq, psrr and range start from presets (VG 1.85 V, below every corner's settled value, so the loop climbs under BOOST) and run <= 3 us; startup (10 us) and main (16.7 us) from EN; the whole signoff run took 3243 s on 8 cores (.ci/run on a clean clone) | open: 54 minutes against the 30 minute aim (about 1 minute of simulation a microsecond of circuit, 128 runs); on a 2-core machine it would exceed CI's time |
 | R11 | loop delay is 1.5 cycles | ripple row; ripple bench waveform (datasheet) | ripple 1.3-7.4 mV at every corner (limit 15); the limit cycle at the low-range floor, tt, is ~3.3 clock cycles long | met |
 
 ## The second review of the plan (C1 to C3)
