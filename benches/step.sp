@@ -1,11 +1,4 @@
 step: load steps between a quarter of peak and peak, 200 ps edges, 300 ns per level
-* High range 5 -> 20 -> 5 -> 20 -> 5 mA, low range 1.25 -> 5 -> 1.25 -> 5 -> 1.25 mA, from a
-* PWL current sink with no added capacitance. Starts from presets (R10): the loop settles
-* at the mid-range load (10 / 2.5 mA) until 1.5 us, where the mean is taken over the last
-* 0.5 us; the steps follow. vout_min and vout_max are the rail's extremes through the
-* steps. After the second review of the plan (case 2), the extremes are also shifted to
-* the DC band's edges, as a part with the largest allowed DC error would show them:
-* vout_min_band = vout_min - (mean - 1.165 V), vout_max_band = vout_max + (1.235 V - mean).
 .param range_hi=1
 .param imid={range_hi > 0.5 ? 10m : 2.5m}
 .param ilo={range_hi > 0.5 ? 5m : 1.25m}
@@ -15,26 +8,48 @@ step: load steps between a quarter of peak and peak, 200 ps edges, 300 ns per le
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_top
 VENS ENS 0 {vdd}
 REN ENS EN 1k
-ILOAD VOUT 0 PWL(0 {imid} 1.5u {imid} 1.5002u {ilo} 1.8u {ilo} 1.8002u {ihi}
-+ 2.1u {ihi} 2.1002u {ilo} 2.4u {ilo} 2.4002u {ihi} 2.7u {ihi} 2.7002u {ilo} 3u {ilo})
-.ic v(xdut.vg)=1.85
+ILOAD VOUT 0 PWL(0 {imid} 1.1u {imid} 1.1002u {ilo} 1.4u {ilo} 1.4002u {ihi}
++ 1.7u {ihi} 1.7002u {ilo} 2.0u {ilo} 2.0002u {ihi} 2.3u {ihi} 2.3002u {ilo} 2.6u {ilo})
+.include benches/preset.inc
+
 .control
-save v(vout) v(xdut.vg)
-tran 0.5n 3u
-* The run must start from its preset: if the operating point failed, ngspice's transient
-* fallback drops the .ic, and the run prints no figure (a failed run, never a wrong one).
+* Pick this corner's presets
+if $temp < 0
+  alterparam cold=1
+  reset
+end
+
+* Save after the reset, which clears the list
+save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.xcore.boost) v(vpre)
+
+echo "step: transient to 2.6 us"
+tran 0.5n 2.6u
+
+* Stop if the preset was lost
+* ngspice drops the .ic when the operating point fails, so the run is stopped instead of measured.
 let vg_start = v(xdut.vg)[0]
-if abs(vg_start - 1.85) gt 0.02
-  echo "preset lost: VG starts at $&vg_start V, not 1.85 V"
+let vg_preset = v(vpre)[0]
+if abs(vg_start - vg_preset) gt 0.02
+  echo "step: preset lost, VG starts at $&vg_start V, not $&vg_preset V"
   quit 1
 end
-* waveforms for the datasheet's plots (make plots), in the run's folder
+
+* Check BOOST at t = 0 and the lock
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
+meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
+let t_lock_us = 1e6*t_lock
+
+* Keep the waveforms for the datasheet's plots
 write step.raw v(vout) v(xdut.vg)
-meas tran vout_mid_mean avg v(vout) from=1u to=1.5u
-meas tran vout_min min v(vout) from=1.5u to=3u
-meas tran vout_max max v(vout) from=1.5u to=3u
+
+* Measure the mean, then the extremes through the steps
+* The band figures shift the extremes to the DC band's edges, as a part with the largest
+* allowed DC error would show them.
+meas tran vout_mid_mean avg v(vout) from=0.6u to=1.1u
+meas tran vout_min min v(vout) from=1.1u to=2.6u
+meas tran vout_max max v(vout) from=1.1u to=2.6u
 let vout_min_band = vout_min - (vout_mid_mean - 1.165)
 let vout_max_band = vout_max + (1.235 - vout_mid_mean)
-print vout_mid_mean vout_min_band vout_max_band
+print boost_t0 t_lock_us vout_mid_mean vout_min_band vout_max_band
 .endc
 .end

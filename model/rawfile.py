@@ -1,9 +1,4 @@
-"""Reader of ngspice raw files (binary and ascii), for the droop, ripple and settling code.
-
-read(path) -> dict name -> numpy array (real) for the first plot in the file. A file that
-is truncated, garbled, or whose header does not parse raises RawError: a check that can't
-read its waveform must fail, never return a partial result.
-"""
+"""ngspice raw-file reader."""
 import numpy as np
 
 

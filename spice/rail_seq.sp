@@ -1,20 +1,5 @@
-* rail_seq: the logic the bang-bang loop needs, static CMOS on VDD (1.62-1.98 V), hv devices.
-*  - CLK buffer; CKC = CLK buffered, same polarity, for rail_cmp (8 um + 8 um gate load).
-*  - P1 (high while CLK high) and P2 (high while CLK low): two cross-coupled NAND2, each
-*    phase falls only once the other has risen (P2 = NAND(ck, P1), P1 = NAND(ckb, P2)),
-*    so both are never low at once; the overlap high is the NAND's fall delay into its
-*    pump load (0.3-1 ns at every corner).
-*  - BOOST: a 4-bit Johnson counter of consecutive UP samples and a BOOST flip-flop,
-*    all negative-edge (UP is sampled on CLK's fall, 10 ns after CKC decides).
-*    J' = UP ? (shift) : 0; BOOST' = UP and (BOOST or count==7), count==7 is J3 & !J2,
-*    the only Johnson state with that pair. EN low resets the counter and sets BOOST
-*    asynchronously; a sampled DOWN clears both.
-*  - SEG1 = EN, SEG2 = EN & (RANGE | BOOST), SEG3 = EN & BOOST: static levels, so
-*    idle pump segments do not toggle.
-* Supply current (seq bench, 1 us of a UUUDD pattern, range_hi=1, contract loads included):
-* 18.3 uA tt, 15.3 ss_cold, 21.9 ff_hot (estimate: about 3/4 of it charges CKC, P1, P2 and the clock nets).
-* Gate size legend: "min" = Wn 0.5 / Wp 1 um at min L (PMOS twice for hole mobility);
-* every device sees <= VDD (1.98 V) so min L (0.45 n / 0.4 p) applies throughout.
+* Loop sequencer
+
 .subckt rail_seq VDD VSS CLK EN RANGE UP CKC P1 P2 BOOST SEG1 SEG2 SEG3
 
 * ---- local gates (nested: private to rail_seq) ----

@@ -1,26 +1,27 @@
-* rail_top: wiring only. Included by the decks, never listed as a cell.
-*
-* rail_core holds every block but the output array; rail_top adds the array. The split
-* lets the quiescent-current bench put the array's schematic under a second cell name
-* (rail_array_sch), which keeps schematic transistors there once the array is drawn.
-*
-* Estimated wire loads of the nets between blocks (plain R and C, as an extraction
-* writes them; the blocks carry their own):
-*   each block's VDD feed: 0.5 ohm of Metal3/TopMetal1 (also lets a bench read each
-*   block's supply current as the current in that wire);
-*   VIN clamp->pump 20 fF; UP/UPB 25 fF; CKC 30 fF; P1/P2 35 fF; SEG/BOOST 25 fF.
+* Regulator top level
+
+* Every block but the output array
+* The quiescent-current bench pairs rail_core with the array's schematic under a second
+* cell name, so that its row keeps schematic transistors once the array is drawn.
 .subckt rail_core VDD VSS VOUT VREF CLK EN RANGE VG VREP
+
+* Feed each block's supply
+* Each feed is 0.5 ohm of Metal3 and TopMetal1; the iq bench reads a block's current in it.
 RWS VDD VDD_SEQ 0.5
 RWC VDD VDD_CMP 0.5
 RWK VDD VDD_CLP 0.5
 RWP VDD VDD_PMP 0.5
 RWO VDD VDD_OUT 0.5
+
+* Blocks
 xseq VDD_SEQ VSS CLK EN RANGE UP CKC P1 P2 BOOST SEG1 SEG2 SEG3 rail_seq
 xcmp VDD_CMP VSS CKC VFB VREF EN UP UPB rail_cmp
 xclp VDD_CLP VSS VG UP UPB VIN EN RANGE BOOST rail_clamp
 xpmp VDD_PMP VSS VIN VG P1 P2 SEG1 SEG2 SEG3 rail_pump
 xrep VREP VFB VSS RANGE EN rail_replica
 xout VDD_OUT VG VOUT VSS RANGE EN rail_out
+
+* Estimated wire loads between blocks
 CWVIN VIN VSS 20f
 CWUP UP VSS 25f
 CWUPB UPB VSS 25f
@@ -33,6 +34,7 @@ CWS3 SEG3 VSS 25f
 CWB BOOST VSS 25f
 .ends rail_core
 
+* Core and output array
 .subckt rail_top VDD VSS VOUT VREF CLK EN RANGE
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP rail_core
 xarr VDD VG VOUT VREP VSS rail_array

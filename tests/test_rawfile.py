@@ -1,9 +1,4 @@
-"""Tests of the ngspice raw-file reader (model/rawfile.py).
-
-The raw files are written by ngspice from tests/cases/rc.sp into a temporary folder, then
-read whole, truncated and garbled: a file that is cut short or garbled must raise, never
-give a partial waveform.
-"""
+"""Raw-file reader tests."""
 import shutil
 import subprocess
 import sys

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the raw files that `make plots` leaves.
-
-Reads the startup, ripple and step benches' waveforms (schematic, tt) from their signoff
-run folders and writes small PNGs to docs/plots/. Needs matplotlib (Debian's
-python3-matplotlib). A missing or unreadable raw file is an error.
-
-    python3 tools/plots.py                         after make plots
-    python3 tools/plots.py build/signoff/rail/spec after a whole signoff run
-"""
+"""Datasheet plots from a sign-off run."""
 import sys
 from pathlib import Path
 
@@ -20,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import rawfile  # noqa: E402
 
 SIM = ROOT / "build" / "signoff"
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 
 
 def load(bench, where, name):
@@ -45,12 +37,12 @@ def main():
     ax[2].plot(t, d["v(xdut.xcore.boost)"], lw=0.8, label="BOOST")
     ax[2].set_ylabel("V"); ax[2].set_xlabel("time, us (EN rises at 0.1 us)")
     ax[2].legend(loc="upper right", fontsize=7)
-    fig.suptitle("Start-up from EN, high range, 120 ohm load, tt (schematic, startup bench)", fontsize=9)
+    fig.suptitle("Start-up from EN, high range, 120 ohm load, tt (schematic, lumped array, startup bench)", fontsize=9)
     fig.tight_layout(); fig.savefig(OUT / "startup_tt.png", dpi=90); plt.close(fig)
 
     d = load("ripple", "tt_range_hi_0.0", "ripple.raw")
     t = d["time"] * 1e6
-    m = t >= 1.0
+    m = t >= 0.5
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
     ax[0].plot(t[m], 1e3 * (d["v(vout)"][m] - 1.2), lw=0.8)
     ax[0].set_ylabel("VOUT - 1.2 V, mV")
@@ -58,17 +50,17 @@ def main():
     ax[1].set_ylabel("VIN, V")
     ax[2].plot(t[m], d["v(xdut.xcore.up)"][m], lw=0.8)
     ax[2].set_ylabel("UP, V"); ax[2].set_xlabel("time, us")
-    fig.suptitle("Limit cycle at the range floor, low range, 1.25 mA, tt (schematic, ripple bench)", fontsize=9)
+    fig.suptitle("Limit cycle at the range floor, low range, 1.25 mA, tt (schematic, lumped array, ripple bench)", fontsize=9)
     fig.tight_layout(); fig.savefig(OUT / "ripple_low_tt.png", dpi=90); plt.close(fig)
 
     d = load("step", "tt_range_hi_1.0", "step.raw")
     t = d["time"] * 1e6
-    m = t >= 1.3
+    m = t >= 0.9
     fig, ax = plt.subplots(1, 1, figsize=(6.4, 3.2))
     ax.plot(t[m], d["v(vout)"][m], lw=0.8)
     ax.axhline(1.08, color="r", lw=0.6); ax.axhline(1.32, color="r", lw=0.6)
     ax.set_ylabel("VOUT, V"); ax.set_xlabel("time, us")
-    ax.set_title("High range, 5 -> 20 -> 5 mA steps, 200 ps edges, tt (schematic, step bench)", fontsize=9)
+    ax.set_title("High range, 5 -> 20 -> 5 mA steps, 200 ps edges, tt (schematic, lumped array, step bench)", fontsize=9)
     fig.tight_layout(); fig.savefig(OUT / "step_high_tt.png", dpi=90); plt.close(fig)
     print("wrote", ", ".join(p.name for p in sorted(OUT.glob("*.png"))))
 

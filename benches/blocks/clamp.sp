@@ -1,10 +1,4 @@
-clamp block bench: rail_clamp loaded by rail_pump, VG from a source through 1 kOhm
-* The clamp and the pump run from separate VDD sources so the clamp's own supply current
-* is measured; VG's source reaches the clamp's VG pin through a 0 V ammeter (Vqg).
-* Schedule (20 ns cycles, UP changes 3 ns after P1 rises):
-*   0-80 ns UP, 80-160 DOWN, 160-240 UP, 240-320 DOWN (levels, moves, 50% current);
-*   320-480 ns UP only, then 480-640 DOWN only (current at each level);
-*   640 ns: segments off (pump idle), UP, VG ramps to 0 by 700 ns: the floor at 900 ns.
+clamp: rail_clamp loaded by rail_pump
 .param range_hi=1
 .param vg0=2.05
 Vdd VDD 0 {vdd}
@@ -39,10 +33,6 @@ xp VDD 0 VIN VG P1 P2 SEG1 SEG2 SEG3 rail_pump
 .ic v(xp.xu2.ta)=1.4 v(xp.xu2.tb)={vg0} v(xp.xu2.xa)=1.4 v(xp.xu2.xb)=2.6
 .ic v(xp.xu3.ta)=1.4 v(xp.xu3.tb)={vg0} v(xp.xu3.xa)=1.4 v(xp.xu3.xb)=1.4
 .ic v(xp.xu4.ta)=1.4 v(xp.xu4.tb)={vg0} v(xp.xu4.xa)=1.4 v(xp.xu4.xb)=1.4
-.ic v(xp.xu5.ta)=1.4 v(xp.xu5.tb)={vg0} v(xp.xu5.xa)=1.4 v(xp.xu5.xb)=1.4
-.ic v(xp.xu6.ta)=1.4 v(xp.xu6.tb)={vg0} v(xp.xu6.xa)=1.4 v(xp.xu6.xb)=1.4
-.ic v(xp.xu7.ta)=1.4 v(xp.xu7.tb)={vg0} v(xp.xu7.xa)=1.4 v(xp.xu7.xb)=1.4
-.ic v(xp.xu8.ta)=1.4 v(xp.xu8.tb)={vg0} v(xp.xu8.xa)=1.4 v(xp.xu8.xb)=1.4
 .control
 save v(VG) v(VIN) i(Vddc) i(Vqg) v(UP)
 tran 20p 900n 0 50p

@@ -1,156 +1,228 @@
-cmp block bench: rail_cmp between the replica network (VFB) and VREF, clocked at 50 MHz, loaded per the contract
-* VFB comes from rail_array's M2 with rail_replica, VG from a source through 1 kOhm (M1
-* loaded with the range's mid current); VREF from a 1.000 V source through 1 kOhm; CKC a
-* 50 MHz clock with 100 ps edges through 50 Ohm; EN through 1 kOhm.  UP carries three hv
-* inverter inputs (1u/2u: two in rail_clamp, one in rail_seq), UPB two (rail_clamp).
-* Timeline (CKC rises at 5 + 20k ns):
-*   0-30 ns     EN low: UP must be held high.
-*   46-206 ns   VREF alternates 1.000 +-2.5 mV, stepped 1 ns after each decision, so the
-*               decisions alternate with ~2 mV at the input: t_decide, both directions.
-*   206-2020 ns VG ramps VFB from -6 to +6 mV over 40 cycles, then back: the flip points,
-*               averaged over both ramps (VFB's lag cancels), give the input-referred
-*               offset that the kickback leaves with the matched VREF network.
+cmp: kick, threshold shift, decision time and current
+
 .param range_hi=1
-.param vg0=2.05 gk=1.2
+.param vg0=2.05 vref0=1.0 vstep=2m
 Vdd VDD 0 {vdd}
-* The comparator's own supply, to measure its current (its load inverters are on VDD).
-Vddc VDDC 0 {vdd}
-Vg vgs 0 PWL(0 {vg0} 206n {vg0} 207n {vg0-6m*gk} 260n {vg0-6m*gk} 1060n {vg0+6m*gk}
-+ 1140n {vg0+6m*gk} 1940n {vg0-6m*gk} 2020n {vg0-6m*gk})
+
+* Feed the three comparators' own supplies, so that copy A's current can be read
+Vdda VDDA 0 {vdd}
+Vddo VDDO 0 {vdd}
+
+* Drive VG, RANGE and the replicas' EN
+Vg vgs 0 {vg0}
 Rg vgs VG 1k
 Vrg rgs 0 {range_hi*vdd}
 Rrg rgs RANGE 1k
-Vens ens 0 PWL(0 0 30n 0 30.15n {vdd})
-Ren ens EN 1k
-* The replica's EN is held high from the start so that VFB is there before the
-* comparator is enabled (in rail_top both share EN; VFB then settles with VG).
 Venr enrs 0 {vdd}
 Renr enrs ENR 1k
+
+* Enable the comparators until 290 ns, clock them at 50 MHz with 100 ps edges
+Vens ens 0 PWL(0 {vdd} 290n {vdd} 290.15n 0)
+Ren ens EN 1k
 Vck cks 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
-Rck cks CKC 50
-Vrf vrfs 0 PWL(0 1.0025 46n 1.0025 46.1n 0.9975 66n 0.9975 66.1n 1.0025 86n 1.0025 86.1n
-+ 0.9975 106n 0.9975 106.1n 1.0025 126n 1.0025 126.1n 0.9975 146n 0.9975 146.1n 1.0025
-+ 166n 1.0025 166.1n 0.9975 186n 0.9975 186.1n 1.0025 206n 1.0025 206.1n 1)
-Rrf vrfs VREF 1k
-* The replica network: M2 (and M1, loaded by a resistor at the range's mid current).
-xa VDD VG VOUT VREP 0 rail_array
-Rl VOUT 0 {range_hi*120 + (1-range_hi)*480}
-xr VREP VFB 0 RANGE ENR rail_replica
-xc VDDC 0 CKC VFB VREF EN UP UPB rail_cmp
-* Contract loads: hv inverters (Wn 1u / Wp 2u) on VDD, each driving ~5 fF.
-xu1 VDD UP u1 inv1
-xu2 VDD UP u2 inv1
-xu3 VDD UP u3 inv1
-xb1 VDD UPB b1 inv1
-xb2 VDD UPB b2 inv1
+Rcka cks CKCA 50
+Rckb cks CKCB 50
+Rckc cks CKCC 50
+
+* Step VREF by vstep around vref0, 1 ns after each decision from 45 to 205 ns
+* The decisions alternate from 65 ns and UP holds from 225 ns. VREF falls again at 286 ns,
+* so that only EN holds UP after 290 ns. Each copy has its own DC source in series, which
+* the threshold search alters.
+Vst vst 0 PWL(0 {-vstep} 46n {-vstep} 46.1n {vstep} 66n {vstep} 66.1n {-vstep}
++ 86n {-vstep} 86.1n {vstep} 106n {vstep} 106.1n {-vstep} 126n {-vstep} 126.1n {vstep}
++ 146n {vstep} 146.1n {-vstep} 166n {-vstep} 166.1n {vstep} 186n {vstep} 186.1n {-vstep}
++ 206n {-vstep} 206.1n {vstep} 286n {vstep} 286.1n {-vstep})
+Vra vra vst {vref0}
+Vrb vrb vst {vref0}
+Vrc vrc vst {vref0}
+
+* Copy A: VREF from 0 Ohm (1 Ohm)
+xaa VDD VG VOUTA VREPA 0 rail_array
+Rla VOUTA 0 {range_hi*120 + (1-range_hi)*480}
+xra VREPA VFBA 0 RANGE ENR rail_replica
+Rra vra VREFA 1
+xca VDDA 0 CKCA VFBA VREFA EN UPA UPBA rail_cmp
+
+* Copy B: VREF through 10 kOhm
+xab VDD VG VOUTB VREPB 0 rail_array
+Rlb VOUTB 0 {range_hi*120 + (1-range_hi)*480}
+xrb VREPB VFBB 0 RANGE ENR rail_replica
+Rrb vrb VREFB 10k
+xcb VDDO 0 CKCB VFBB VREFB EN UPB_ UPBB rail_cmp
+
+* Copy C: VREF from 1 Ohm, VFB's source 5% higher (4.17 kOhm more on 83.3 kOhm)
+xac VDD VG VOUTC VREPC 0 rail_array
+Rlc VOUTC 0 {range_hi*120 + (1-range_hi)*480}
+xrc VREPC VFBRC 0 RANGE ENR rail_replica
+Rmc VFBRC VFBC 4.17k
+Rrc vrc VREFC 1
+xcc VDDO 0 CKCC VFBC VREFC EN UPC UPBC rail_cmp
+
+* Load each UP with three hv inverters and each UPB with two, plus 25 fF of wire
+xa1 VDD UPA a1 inv1
+xa2 VDD UPA a2 inv1
+xa3 VDD UPA a3 inv1
+xa4 VDD UPBA a4 inv1
+xa5 VDD UPBA a5 inv1
+xb1 VDD UPB_ b1 inv1
+xb2 VDD UPB_ b2 inv1
+xb3 VDD UPB_ b3 inv1
+xb4 VDD UPBB b4 inv1
+xb5 VDD UPBB b5 inv1
+xc1 VDD UPC c1 inv1
+xc2 VDD UPC c2 inv1
+xc3 VDD UPC c3 inv1
+xc4 VDD UPBC c4 inv1
+xc5 VDD UPBC c5 inv1
+CWUA UPA 0 25f
+CWBA UPBA 0 25f
+CWUB UPB_ 0 25f
+CWBB UPBB 0 25f
+CWUC UPC 0 25f
+CWBC UPBC 0 25f
 .subckt inv1 VDD A Y
 XP Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
 XN Y A 0 0 sg13_hv_nmos w=1u l=0.45u
 C1 Y 0 5f
 .ends inv1
+
 .control
-save v(vdd) v(vg) v(vrep) v(vfb) v(vref) v(xc.vrefi) v(ckc) v(up) v(upb) v(en) i(vddc)
-* 1. VG at which VFB = 1.000 V, and dVG/dVFB (static; comparator held in reset).
-dc Vg 1.7 2.5 1m
-meas dc vgr find v(vg) when v(vfb)=1.0
-meas dc vgp find v(vg) when v(vfb)=1.006
-meas dc vgm find v(vg) when v(vfb)=0.994
-meas dc vrepr find v(vrep) when v(vfb)=1.0
-let gkv = (vgp-vgm)/0.012
-let ratio = 1.0/vrepr
+save v(vdd) v(vg) v(vrepa) v(vfba) v(vrefb) v(vrb) v(ckca) v(upa) v(upba) v(en) v(upb_) v(upc) i(vdda)
+
+* Find VG for VFB = 1.000 V
+echo "cmp: DC sweep of VG"
+dc Vg 1.7 2.6 2m
+meas dc vgr find v(vg) when v(vfba)=1.0
 set vgr_s = $&vgr
-set gk_s = $&gkv
-set ratio_s = $&ratio
-echo "vg_ref_v = $vgr_s"
 alterparam vg0 = $vgr_s
-alterparam gk = $gk_s
 reset
-* 2. The transient.
-tran 10p 2020n
+op
+let ratio = v(vfba)/v(vrepa)
+let vfb_static = v(vfba)
+set ratio_s = $&ratio
+set vfb_s = $&vfb_static
+alterparam vref0 = $vfb_s
+reset
+
+* Run decisions alternating with 2 mV at the input, a hold, then EN low
+echo "cmp: transient, alternating decisions 65-205 ns, hold to 285 ns, EN low from 290 ns"
+tran 0.1n 340n
 meas tran vddv find v(vdd) at=1n
 let vhv = vddv/2
 set vh = $&vhv
-* EN low holds UP high.
-meas tran up_en_low_v find v(up) at=28n
-meas tran upb_en_low_v find v(upb) at=28n
-* t_decide: CKC (at the pin) 50% to the UP/UPB crossing, edges at 65-205 ns.
+meas tran up_en_low_v find v(upa) at=338n
+meas tran upb_en_low_v find v(upba) at=338n
+
+* Measure the decision time and the kick at each decision
 let tdmax = 0
-let tdsum = 0
-let vinmin = 1
+let kick_fb = 0
+let kick_ref = 0
 let n = 0
 foreach k 4 5 6 7 8 9 10 11
-  meas tran tck when v(ckc)=$vh rise=$k
+  meas tran tck when v(ckca)=$vh rise=$k
   let tckv = tck
   set tck_s = $&tckv
-  meas tran tx when v(up)=v(upb) td=$tck_s
-  meas tran vdi find v(vfb) at=$tck_s
-  meas tran vri find v(xc.vrefi) at=$tck_s
+  meas tran tx when v(upa)=v(upba) td=$tck_s
+  meas tran vfbk find v(vfba) at=$tck_s
+  meas tran vrpk find v(vrepa) at=$tck_s
+  meas tran vrfk find v(vrefb) at=$tck_s
+  meas tran vrsk find v(vrb) at=$tck_s
   let td = tx - tck
-  let vin = abs(vdi - vri)
-  let tdsum = tdsum + td
   if td > tdmax
     let tdmax = td
   end
-  if vin < vinmin
-    let vinmin = vin
-  end
+  let kick_fb = kick_fb + vfbk - $ratio_s*vrpk
+  let kick_ref = kick_ref + vrfk - vrsk
   let n = n + 1
 end
 let t_decide_ns = tdmax*1e9
-let t_decide_mean_ns = tdsum/n*1e9
-let vin_min_mv = vinmin*1e3
-echo "t_decide_ns = $&t_decide_ns"
-echo "t_decide_mean_ns = $&t_decide_mean_ns"
-echo "vin_at_decide_min_mv = $&vin_min_mv"
-* Supply current, outputs toggling every cycle (46-206 ns) and holding (ramp, 300-600 ns).
-meas tran iqt avg i(vddc) from=45.05n to=205.05n
-meas tran iqh avg i(vddc) from=305.05n to=605.05n
+let kick_vfb_mv = kick_fb/n*1e3
+let kick_vref_mv = kick_ref/n*1e3
+set t_decide_s = $&t_decide_ns
+set kick_vfb_s = $&kick_vfb_mv
+set kick_vref_s = $&kick_vref_mv
+
+* Measure the current, toggling every cycle, holding, and with EN low
+meas tran iqt avg i(vdda) from=65.05n to=225.05n
+meas tran iqh avg i(vdda) from=245.05n to=285.05n
+meas tran iqo avg i(vdda) from=320n to=338n
 let i_cmp_ua = -iqt*1e6
 let i_cmp_hold_ua = -iqh*1e6
-echo "i_cmp_ua = $&i_cmp_ua"
-echo "i_cmp_hold_ua = $&i_cmp_hold_ua"
-* Flip points of the two ramps. The decision that flips UP is on the last CKC edge before
-* the flip; the threshold lies between it and the edge before, so VFB's static value is
-* taken 10 ns before that edge, from VG through the static relation of step 1
-* (VFB = 1.000 V + (VG - vg_ref)/gk), against VREF's static 1.000 V.
-meas tran tfu when v(up)=$vh fall=1 td=250n
-meas tran tfd when v(up)=$vh rise=1 td=1080n
-let teu = 5.05n + 20n*floor((tfu - 5.05n)/20n) - 10n
-let ted = 5.05n + 20n*floor((tfd - 5.05n)/20n) - 10n
-set teu_s = $&teu
-set ted_s = $&ted
-meas tran vgu find v(vg) at=$teu_s
-meas tran vgd find v(vg) at=$ted_s
-let thu = (vgu - $vgr_s)/$gk_s
-let thd = (vgd - $vgr_s)/$gk_s
-let offset_kick_mv = (thu + thd)/2*1e3
-let offset_kick_out_mv = offset_kick_mv*1.2
-let ramp_split_mv = (thu - thd)*1e3
-echo "offset_kick_mv = $&offset_kick_mv"
-echo "offset_kick_out_mv = $&offset_kick_out_mv"
-echo "ramp_split_mv = $&ramp_split_mv"
-* Kickback disturbance at the decision instants (100 ps before each CKC edge) over both
-* ramps: VFB's deviation from its static value, alone (the offset it would leave if VREF
-* recovered through its 1 kOhm pin), and less VREFI's deviation (what the match leaves).
-let sfb = 0
-let sref = 0
-let m = 0
-foreach k 16 20 24 28 32 36 40 44 48 60 64 68 72 76 80 84 88 92
-  let tsv = 5.05n + 20n*($k - 1) - 0.1n
-  set ts_s = $&tsv
-  meas tran a1 find v(vfb) at=$ts_s
-  meas tran a2 find v(vrep) at=$ts_s
-  meas tran a3 find v(xc.vrefi) at=$ts_s
-  meas tran a4 find v(vref) at=$ts_s
-  let sfb = sfb + (a1 - $ratio_s*a2)
-  let sref = sref + (a3 - a4)
-  let m = m + 1
+let i_cmp_off_ua = -iqo*1e6
+set i_cmp_s = $&i_cmp_ua
+set i_hold_s = $&i_cmp_hold_ua
+set i_off_s = $&i_cmp_off_ua
+set up_en_s = $&up_en_low_v
+set upb_en_s = $&upb_en_low_v
+
+* Search each copy's threshold on VREF, four decisions a step
+* UP after the decision at 65 ns means VREF is above that copy's threshold. Brackets are
+* shell variables because every transient opens a new plot.
+echo "cmp: threshold search, VREF = VFB -4 to +4 mV, ten steps"
+alterparam vstep = 0
+reset
+let start = $vfb_s - 4m
+let stop = $vfb_s + 4m
+set low_a = $&start
+set low_b = $&start
+set low_c = $&start
+set high_a = $&stop
+set high_b = $&stop
+set high_c = $&stop
+setplot const
+let step = 0
+while step < 10
+  let mid_a = ($low_a + $high_a)/2
+  let mid_b = ($low_b + $high_b)/2
+  let mid_c = ($low_c + $high_c)/2
+  set mid_a_s = $&mid_a
+  set mid_b_s = $&mid_b
+  set mid_c_s = $&mid_c
+  alter Vra dc = $mid_a_s
+  alter Vrb dc = $mid_b_s
+  alter Vrc dc = $mid_c_s
+  tran 0.1n 70n
+  meas tran upav find v(upa) at=69.9n
+  meas tran upbv find v(upb_) at=69.9n
+  meas tran upcv find v(upc) at=69.9n
+  if upav > $vh
+    set high_a = $mid_a_s
+  else
+    set low_a = $mid_a_s
+  end
+  if upbv > $vh
+    set high_b = $mid_b_s
+  else
+    set low_b = $mid_b_s
+  end
+  if upcv > $vh
+    set high_c = $mid_c_s
+  else
+    set low_c = $mid_c_s
+  end
+  setplot const
+  let step = step + 1
 end
-let dv_fb_kick_mv = sfb/m*1e3
-let dv_ref_kick_mv = sref/m*1e3
-let dv_kick_resid_mv = dv_fb_kick_mv - dv_ref_kick_mv
-echo "dv_fb_kick_mv = $&dv_fb_kick_mv"
-echo "dv_ref_kick_mv = $&dv_ref_kick_mv"
-echo "dv_kick_resid_mv = $&dv_kick_resid_mv"
+
+* Refer the thresholds to VOUT (x1.2) against copy A's
+let thr_a = ($low_a + $high_a)/2
+let thr_b = ($low_b + $high_b)/2
+let thr_c = ($low_c + $high_c)/2
+let offset_sys_mv = ($vfb_s - thr_a)*1e3
+let shift_r10k_mv = (thr_a - thr_b)*1.2e3
+let shift_mismatch_mv = (thr_a - thr_c)*1.2e3
+
+echo "vg_ref_v = $vgr_s"
+echo "up_en_low_v = $up_en_s"
+echo "upb_en_low_v = $upb_en_s"
+echo "t_decide_ns = $t_decide_s"
+echo "kick_vfb_mv = $kick_vfb_s"
+echo "kick_vref_mv = $kick_vref_s"
+echo "i_cmp_ua = $i_cmp_s"
+echo "i_cmp_hold_ua = $i_hold_s"
+echo "i_cmp_off_ua = $i_off_s"
+echo "offset_sys_mv = $&offset_sys_mv"
+echo "shift_r10k_mv = $&shift_r10k_mv"
+echo "shift_mismatch_mv = $&shift_mismatch_mv"
 .endc
 .end

@@ -1,11 +1,4 @@
-pump block bench: rail_pump driven by rail_clamp, loaded by rail_array and rail_out
-* VG starts from .ic near its settled value. P1/P2 (20 ns, overlap 0.5 ns, 150 ps edges),
-* SEG1-3, UP/UPB, RANGE, BOOST and EN come from sources through 1 kOhm. The pump's VG
-* pin reaches the VG net through a 0 V ammeter (Vq) to integrate the net charge a cycle.
-* Schedule (cycle k = [20k, 20k+20] ns; UP changes 3 ns after P1 rises, as the comparator):
-*   cycles 0-5 UP, 6-11 DOWN (range from range_hi), 12-17 UP with BOOST (SEG3 on at
-*   cycle 12), 18-21 DOWN with BOOST.
-*   q_net_up_fc: cycle 4; q_net_dn_fc: cycle 10; boost: cycles 16 and 20.
+pump: rail_pump driven by rail_clamp, loaded by the output stage
 .param range_hi=1
 .param vg0=2.05
 .param tc=20n
@@ -49,10 +42,6 @@ Rr VREP 0 22k
 .ic v(xp.xu2.ta)=1.4 v(xp.xu2.tb)={vg0} v(xp.xu2.xa)=1.4 v(xp.xu2.xb)=2.6
 .ic v(xp.xu3.ta)=1.4 v(xp.xu3.tb)={vg0} v(xp.xu3.xa)=1.4 v(xp.xu3.xb)=1.4
 .ic v(xp.xu4.ta)=1.4 v(xp.xu4.tb)={vg0} v(xp.xu4.xa)=1.4 v(xp.xu4.xb)=1.4
-.ic v(xp.xu5.ta)=1.4 v(xp.xu5.tb)={vg0} v(xp.xu5.xa)=1.4 v(xp.xu5.xb)=1.4
-.ic v(xp.xu6.ta)=1.4 v(xp.xu6.tb)={vg0} v(xp.xu6.xa)=1.4 v(xp.xu6.xb)=1.4
-.ic v(xp.xu7.ta)=1.4 v(xp.xu7.tb)={vg0} v(xp.xu7.xa)=1.4 v(xp.xu7.xb)=1.4
-.ic v(xp.xu8.ta)=1.4 v(xp.xu8.tb)={vg0} v(xp.xu8.xa)=1.4 v(xp.xu8.xb)=1.4
 .control
 save v(VG) v(VIN) i(Vq) i(Vdd) v(P1) v(P2) v(xp.xu1.ta) v(xp.xu1.tb) v(xp.xu1.xa) v(xp.xu1.xb) v(xp.xu1.ba) v(xp.xu1.bb) v(xp.xu3.ta) v(xp.xu3.tb) v(xp.xu3.xa) v(xp.xu3.xb) v(xp.xu3.ba) v(xp.xu3.bb) v(xp.xu2.ta) v(xp.xu2.tb) v(xc.t1) v(xc.t2)
 tran 20p 440n 0 50p

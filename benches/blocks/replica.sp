@@ -1,8 +1,4 @@
-replica block bench: rail_array (M1, M2) with rail_replica on VREP and rail_out on VOUT; find VG where VFB = 1.000 V
-* VG comes from a source through 1 kOhm; M1 carries the range's mid load (10 mA high,
-* 2.5 mA low, a current sink) plus R1 in rail_out, so the replica must carry
-* (I_mid + I_R1)/187.5. A .dc sweep of the VG source finds VFB = 1.000 V (the VREF the
-* loop compares against); VOUT there is the replica's systematic DC error.
+replica: VG at which VFB reaches VREF
 .param range_hi=1
 .param imid={range_hi*10m + (1-range_hi)*2.5m}
 Vdd VDD 0 {vdd}

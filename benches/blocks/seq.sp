@@ -1,15 +1,4 @@
-seq block bench: rail_seq with CLK 50 MHz, EN/RANGE/UP patterns and its contract loads
-* CLK 50 MHz 0/VDD through 50 Ohm, 100 ps edges; first rise at 5 ns, rise k at 5 + 20k ns.
-* EN, RANGE, UP from PWL sources through 1 kOhm, 200 ps edges.
-* UP changes 3 ns after each CLK rise (as rail_cmp's latch after CKC) and is sampled by
-* rail_seq on CLK's fall, 10 ns after the rise. Forced UP while EN is low.
-* Cycle k (from EN high at 100 ns; first sampled fall is cycle 5 at 115 ns):
-*   k = 5..12   8 UPs        BOOST stays set (set while EN low)
-*   k = 13      DOWN         BOOST clears (fall at 275 ns)
-*   k = 14..20  7 UPs
-*   k = 21      DOWN         BOOST stays clear
-*   k = 22..76  UUUDD limit cycle (steady window 505-1505 ns, 50 cycles, for i_seq_ua)
-*   k = 77..90  UPs          BOOST sets on the 8th, cycle 84 (fall at 1695 ns)
+seq: rail_seq phases, BOOST and segment enables
 .param range_hi=1
 .param tr=200p
 

@@ -1,0 +1,267 @@
+Design review
+=============
+
+Every finding of the reviews of rail is listed here with the case that failed, its
+severity, the fix (or the reason for none) and the run that now covers it. Severity is
+*high* where a limit of the specification or a device rating fails, *medium* where a
+budget or the coverage of a row fails, and *low* for the form of the sources and
+documents. A run named as ``bench`` is a bench of ``signoff/rail.toml`` at every corner
+unless the row says otherwise, and ``array`` is ``signoff run signoff/array.toml``.
+
+Review of the plan
+------------------
+
+These were found by reading and hand calculation, before any circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Pump charging switches as a plain cross-coupled NMOS pair get VGS = VG - VIN_up
+       (about 0.75 V) against a VT of 1.0-1.1 V at their source-bulk voltage, so the up
+       packet shrinks to a fraction and start-up takes 20-30 us.
+     - high
+     - Up-level chargers gated by a bootstrapped auxiliary top plate, down-level chargers
+       by the logic phase at VDD; VT taken at the device's own VSB.
+     - pump bench (net charge a cycle at both clamp levels); startup row
+   * - R2
+     - Bottom-plate pull-ups from VIN have VSG = VIN_dn (about 0.72 V) against an abs(VTp)
+       of 0.65-0.79 V, so down packets stall.
+     - high
+     - PMOS and NMOS pull-ups in parallel (a transmission gate from VIN).
+     - pump bench at the down level; ripple row
+   * - R3
+     - A gap with both bottom plates low lets the falling side's output switch return
+       charge from VG.
+     - high
+     - P1/P2 overlap high by 0.3-1 ns; inside the pump the output switches are gated by
+       their own phase, so the pump's own short gap returns nothing.
+     - seq bench (overlap at every corner); pump bench
+   * - R4
+     - StrongARM kickback onto VFB (83 kOhm source) against a 1 kOhm VREF source leaves
+       tens of mV of output error.
+     - high
+     - Superseded by F1: the comparator sits behind a preamplifier.
+     - cmp bench rows; dc_mean
+   * - R5
+     - The clamp's VG/2 divider (about 1 MOhm) loads VG more than the weakest up capacity.
+     - high
+     - 10 MOhm of rhigh with compensating cap_cmim; VG's load is 1/33 of the weakest up
+       capacity (low range, ss_cold).
+     - clamp bench (VG load); pump bench (up capacity)
+   * - R6
+     - BOOST set only by EN going low never arms after a re-enable or at power-up with EN
+       high, and start-up without boost takes 20-70 us.
+     - high
+     - BOOST set while EN is low and after 8 UP decisions in a row, cleared by a clocked
+       DOWN; the comparator's latch is forced UP while EN is low.
+     - seq bench; reenable bench and its rows
+   * - R7
+     - A short on VOUT lets M1 carry amps; VREF far too high drives VOUT towards VDD.
+     - medium
+     - None in this version. Both are absolute maximum conditions in the datasheet until
+       overload and overvoltage detection are added.
+     - none
+   * - R8
+     - The clamp's cap engages only at ss, -40 C, 1.98 V, a corner the limits did not
+       run, and the doubler could reach 3.36-3.46 V.
+     - high
+     - Cap at 1.5 V nominal; corner ss_cold_hv added; devices above 2.5 V at L 0.6 um
+       (NMOS) and 0.5 um (PMOS).
+     - device_stress, range_stress and reenable_stress rows
+   * - R9
+     - rail_seq's current budget left out the pump drivers and the clock tree.
+     - medium
+     - Budget re-cut; the iq bench prints each block's share.
+     - iq rows
+   * - R10
+     - About 99 whole-circuit transients, each simulating start-up, take about 62 minutes.
+     - medium
+     - Only startup and main start from EN; the other benches start from presets.
+     - CI log (see F8)
+   * - R11
+     - The comparator and clamp take longer than a half cycle, so the loop delay is 1.5
+       cycles.
+     - low
+     - Limit cycle taken as 3 steps; ripple budget unchanged.
+     - ripple row
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A capacitance-only extraction hides the drop of M1's source strap, which carries
+       the load and which the replica does not see.
+     - medium
+     - The array's netlist keeps the straps' resistances, computed from the drawn metal;
+       M2's source strap is drawn at 187.5 times M1's resistance.
+     - every row through the lumped extracted array; array row
+   * - C2
+     - The step rows simulate nominal devices, so a part at the DC band's edge could leave
+       the window while every row passes.
+     - medium
+     - The step bench also prints its extremes shifted to the DC band's edges.
+     - step_*_band rows
+   * - C3
+     - No settling time was stated after a RANGE change.
+     - medium
+     - t_range = 1.0 us at 5 mA in the port table; the range bench changes RANGE under
+       load, then steps to the new range's extreme.
+     - range_change rows
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - At one CPU-minute a microsecond of circuit the locked rows alone need about 490
+       CPU-minutes, 61 minutes on 8 cores.
+     - medium
+     - A CPU budget a bench, presets near each corner's settled state, shorter runs,
+       the KLU solver.
+     - CI log: each bench's CPU-minutes and the whole time (F8)
+   * - P2
+     - Magic's extraction of the array holds about 3,000 PSP instances, too slow for the
+       whole-circuit rows.
+     - high
+     - The whole-circuit rows simulate the project's own lumped extraction (M1 and M2 in
+       a few segments, strap resistances from the drawn metal, Magic's wiring
+       capacitance); the array's own row simulates Magic's full extraction. A ripple run
+       at tt took 3 min 10 s with the lumped array against 2 min 47 s with the schematic.
+     - rail and array configurations
+   * - P3
+     - A VFB source that recovers from the comparator's kick inside 10 ns needs 10.7 uA
+       of divider current, 80% of the low range's replica current.
+     - high
+     - A preamplifier isolates the comparator; the 83 kOhm divider stays.
+     - cmp bench rows; iq rows
+   * - P4
+     - The supervisor at 50 MHz from VOUT adds 18-21 uA, so iq_low reaches 152-155 uA.
+     - medium
+     - Budget lines for the preamplifier and the supervisor; iq_low held to 142 uA before
+       the supervisor is added.
+     - iq rows
+   * - P5
+     - A short EN pulse to set BOOST pulls VG down and lifts VFB, and the first DOWN
+       decisions clear BOOST again.
+     - medium
+     - EN high from t = 0; BOOST's flip-flop and counter set by .ic in the preset
+       benches, which print BOOST at t = 0.
+     - dc, step, ripple, iq, psrr, range and reenable benches
+
+Review of the first cut
+-----------------------
+
+Each finding below was shown by a run at one corner on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The comparator's threshold rested on VFB's and VREF's 83 kOhm networks matching:
+       a 3% longer VREF copy moved VOUT by 3.4 mV, and 5 fF more on VREF made it decide
+       UP through a +-6 mV ramp.
+     - high
+     - A cascoded NMOS preamplifier (gain 7.5-7.8) ahead of a StrongARM isolates both
+       inputs, so the kick at the decision is under 0.14 mV and no matched VREF network
+       is needed; it was removed.
+     - cmp_shift_mismatch row; cmp_offset_sigma row; dc_mean
+   * - F2
+     - The loop worked only with the bench's 1 kOhm reference source: through 10 kOhm
+       the comparator decided UP at every edge.
+     - high
+     - The same preamplifier. VREF's source may be 0 to 10 kOhm (port table); the
+       threshold moves by under 0.35 mV at VOUT across that range.
+     - cmp_shift_r10k row
+   * - F3
+     - A RANGE change from low to high at ss_cold_hv switched BOOST back on and VIN
+       overshot to 1.795 V, with two auxiliary top plates at 3.109 V.
+     - high
+     - Leg C's switch moved to the supply side, so its mirror's drain no longer charges
+       to VDD while the leg is off; the up tap at 0.27 VG; the clamp's bias and VIN held
+       low while EN is low. Device stress stays within rating (2.94 V at ss_cold_hv), but
+       VIN still reaches 1.61 V there against the 1.55 V budget, after three attempts
+       (doc/failures.md); that row is open.
+     - range_stress, reenable_stress, range_vin and reenable_vin rows
+   * - F4
+     - rail_pump carried m=6 on its own subcircuit, and the pump bench set .ic on units
+       that no longer existed.
+     - medium
+     - Segment 3 is repeated instances. The m=6 had dropped five of the six units'
+       flying caps, so the first cut's BOOST pumped with about three units. With eight
+       real units the clamp could not source their charge while VG was low and start-up
+       stalled, so BOOST runs four units (segment 3 is two) and leg B runs under BOOST.
+     - pump bench
+   * - F5
+     - The comparator was a double-tail latch where the specification names a clocked
+       StrongARM.
+     - medium
+     - A clocked StrongARM (input pair, cross-coupled pair, clocked tail, output reset
+       devices) behind the preamplifier, with equal buffers into a NOR latch.
+     - cmp bench rows
+   * - F6
+     - The preset benches reached their limit cycle 0.14 us before their windows at
+       ss_cold, and BOOST's state at t = 0 was left to the operating point.
+     - medium
+     - Presets from a table of each corner's settled VG and VIN, EN high from t = 0,
+       BOOST's flip-flop and the UP counter cleared by .ic. The benches print boost_t0
+       and t_lock_us, and rows hold the lock 0.3 us ahead of each window.
+     - preset benches (boost_t0, t_lock_us)
+   * - F7
+     - With the clock stopped VG droops about 1 mV/us and the rail leaves the DC band
+       after 25-35 us, and nothing detects it.
+     - medium
+     - Not fixed in this version: the supervisor's clock-presence detector will pull PG
+       low within 1 us of the clock stopping. The datasheet states the hazard.
+     - pending (the supervisor)
+   * - F8
+     - The whole sign-off took 54 minutes on 8 cores against the 30 minute aim, before
+       the drawn array was added.
+     - medium
+     - The KLU solver, presets near each corner's settled state, shorter runs (dc 1.0
+       us, ripple 1.5 us, startup 8.1 us, main's steps at 8 us), the array's
+       configuration beside the whole circuit, and a print of each bench's CPU-minutes.
+       The clean-clone run still took 60.8 minutes (398 CPU-minutes for the whole
+       circuit, about 1.4 a microsecond of circuit), over the 60 minute ceiling; open.
+     - CI log
+   * - F9
+     - The sources opened with summaries, named plan findings and steps, held corner
+       tables, and 61% of the main bench was generated text.
+     - low
+     - Sources rewritten to the house style; the main bench's device-stress check is a
+       post script (tools/stress.py) that reads the run's waveforms.
+     - none (style is not checked in CI)
+   * - F10
+     - The review table was kept outside doc/design_review.rst and had no severities.
+     - low
+     - This table.
+     - none

@@ -1,0 +1,215 @@
+# Design failures
+
+Each failure met while designing rail, with its cause and fix, a few lines each. Figures
+name the run that showed them (bench, corner, range) and come from the schematic.
+
+## rail_seq: P1/P2 overlap near its floor at ff_hot
+Run: seq bench, ff_hot, range high. Seen: 0.36 ns of overlap (floor 0.3 ns) with the phase
+NANDs' NMOS at 1 um and no wire load. Cause: the overlap is the NAND's fall delay into its
+load, and nothing else sets it. Fix: NMOS 0.9 um in the stack of two, with the contract
+load (three pump inputs and 5 fF of wire) on each phase; 0.44-0.48 ns at ff_hot.
+
+## rail_seq: overlap too long at ss_hot
+Run: seq bench, ss_hot, range high. Seen: 1.05-1.11 ns with NMOS 0.6 um (ceiling 1 ns).
+Cause: ss_hot is ~2.2 times slower than ss_cold_hv, so a pull-down sized for the fast end
+overshoots at the slow one. Fix: NMOS 0.9 um centres the overlap at 0.38-0.86 ns across
+the five corners. The overlap depends on the phase load: with one inverter input it falls
+to 0.26 ns at ss_cold_hv, so the pump keeps three inputs on each phase.
+
+## rail_pump: the down level pumped nothing
+Run: pump bench, tt, range high, first topology. Seen: q_net_dn ~0. Cause: the
+cross-coupled down-level charging NMOS was turned on by the falling top plate (VG - VIN_dn,
+~1.5 V), so the unit latched with its low side held at VG. Fix: that charger is gated by
+the other side's logic phase at VDD (VGS = VDD - VIN_dn).
+
+## rail_pump: up packet a third of its ideal size
+Run: pump bench, tt, range high. Seen: 138 fC a swap against ~455 fC ideal. Cause: the
+cross-coupled PMOS output switch stops conducting when VSG falls to VG - VIN_up ~0.55 V,
+stranding ~0.15 V on each top plate. Fix: each output PMOS is gated by its own side's
+phase (0/VDD), well at VG.
+
+## rail_pump: charge from VG to VIN at every swap
+Run: pump bench, tt. Seen: shoot-through at each P1/P2 swap. Cause: with overlap-high
+phases a rising top plate's chargers were still on while its output switch opened. Fix:
+the pump derives its own short both-low gap from P1/P2 (Q1 = P1 and not P2, Q2 = P2 and not
+P1); with phase-gated output switches that gap returns no charge from VG (R3 still holds).
+
+## rail_pump: an idle auxiliary top plate reached 3.15 V
+Run: pump bench, ss_cold_hv, boost. Cause: an idle unit's auxiliary top floated up and was
+lifted by VIN when its segment started. Fix: its charger is gated by its own phase, so an
+idle auxiliary top is held at VIN; the clamp's up tap moved to 0.30 VG. Highest node 3.02 V.
+
+## rail_clamp: the floor device set the up level
+Run: clamp bench, tt. Seen: VIN_up 1.44 V. Cause: the 20 um clamp PMOS needed VSG ~0.9 V
+at 90 uA. Fix: 40 um clamp devices and the floor gate lowered to 0.45 V.
+
+## rail_clamp: low-range VIN move too slow
+Run: clamp bench, tt and ss_cold, range low. Seen: 11.5 ns (limit 8 ns). Cause: a 60 um
+cap PMOS well and doubled boost-leg switches loaded VIN. Fix: 30 um and single devices;
+8-12 ns at tt, 12-15 ns at ss_cold, still over 8 ns (open; see the review table).
+
+## rail_cmp: the StrongARM decided a +4 mV input wrongly
+Run: cmp bench, tt, first cut. Cause: the StrongARM's cross-coupled NMOS pulled the
+winning side's input drain to VSS first, and that drain's charge kicked the winning gate
+(83 kOhm, ~0.1 pF) down by more than the input. Fix at the time: a double-tail latch with
+a matched copy of VFB's network on VREF. That left the threshold resting on two kicked
+83 kOhm networks matching, so the comparator is now a StrongARM behind a cascoded
+preamplifier (below).
+
+## rail_cmp: the StrongARM's kick reached VFB through the preamplifier
+Run: rail_cmp with its first preamplifier, VFB through 83.3 kOhm, tt. Seen: VFB kicked
+by 20-30 mV at each edge. Cause: the StrongARM's input gates moved the preamplifier's
+outputs by 0.3 V, and the 40 um input pair's Cgd carried that to VFB. Fix: cascodes with
+their gates at VDD. The kick at the decision is now under 0.14 mV.
+
+## rail_cmp: the latch state set the decision
+Run: same, tt, +-2 mV at the input. Seen: UP on every cycle. Cause: the StrongARM's
+outputs drove the latch inputs directly, whose gate capacitance depends on the state
+held. Fix: equal NAND2 buffers between the StrongARM and the latch.
+
+## rail_cmp: offset 2.5 mV sigma
+Run: cmp_offset bench, tt, 10 samples, first sizing. Cause: the StrongARM's own offset
+(about 10 mV) over a preamplifier gain of 5.3. Fix: preamplifier loads 136 to 200 um
+(gain 7.5-7.8) and latch devices 3 to 4 um. Now 1.80 mV over 30 samples.
+
+## rail_cmp: decision 2.88 ns at ss_hot
+Run: cmp bench, ss_hot. Cause: CKC gated by EN, three buffer stages and a NAND latch.
+Fix: CKC drives the tail directly with an EN device in series, one buffer stage, a NOR
+latch. Now 2.20 ns.
+
+## cmp_offset bench: 12 s a sample
+Cause: `tran 20p` also caps ngspice's internal step at 20 ps. Fix: a 0.1 ns output step.
+The offset moved by 16 uV and a sample takes 4 s.
+
+## rail_cmp: wrong decisions just after EN at ss_cold
+Run: cmp bench, ss_cold. Cause: when the preamplifier turns on, its input pair's channel
+charge pulls VFB down by 40 mV, which recovers over about 60 ns. Fix: none in the
+circuit, since only the first three or four decisions after EN are affected, while
+BOOST is set. The bench keeps EN high from t = 0 and checks EN low at its end.
+
+## rail_replica: replica current 0.5% low
+Run: replica bench, tt, range high. Cause: the switches' drops. Fix: RH trimmed from
+115.5 to 114.7 um; I_M2 = 53.55 uA against (10 mA + 40 uA)/187.5 = 53.55 uA.
+
+## Whole circuit: the operating point failed with NaN on every node
+Run: dc bench, tt, range high, first integration. Cause: the idle pump units' top plates
+have no DC path (every device on them is off), so the matrix is singular at the operating
+point. Fix: rshunt in the configuration's ngspice options (10 GOhm from every node to
+ground, 0.2 nA at 2 V, far below every current of the loop; VG's weakest up capacity is
+4.8 uA).
+
+## Whole circuit: the rail settled 70 mV low through the comparator's kickback
+Run: dc bench (1 us), tt, range high. Seen: VOUT 1.13 V with VG 1.966 V; VFB kicked by
+-400 / +370 mV at each comparator edge, VREF's matched copy by -500 / +510 mV. Cause: the
+top level added 20 fF of wire on VFB that the comparator's VREF network did not carry
+(VFB's local wire is already in rail_replica, matched by VREFI's in rail_cmp), so the two
+inputs recovered from the kick at different rates and the decision carried 60 mV of
+offset. Fix: the extra VFB wire load removed from rail_top; VOUT 1.1996 V at tt. The
+kickback itself is large (the 20 um2 input pair's gates against an 83 kOhm source): the
+loop holds only because the two networks match.
+
+## Whole circuit: one mismatch sample started from the wrong state
+Run: dc bench, tt, range high, sample 3 of 8. Seen: VG stayed near 1 V and VOUT near
+1.03 V after 1.5 us. Cause: that sample's operating point failed, and ngspice's transient
+fallback drops the .ic, so VG started at 0.99 V instead of its 1.85 V preset and the loop
+had not climbed by the end of the run. Fix: rshunt 10 GOhm (1 TOhm before) lets the
+operating point converge with the preset held; and every preset bench now checks VG at
+t = 0 and prints no figure if the preset was lost, so such a run fails instead of
+reporting a wrong value.
+
+## Whole circuit: simulation time
+Run: dc bench, tt. Seen: 10 minutes for 3 us of circuit (about 360 PSP transistors,
+reltol 1e-4, 100 ps steps). Fix: the pump's six boost units as one instance of six in
+parallel (m = 6, later found to drop their caps), ngspice's default reltol with gear, a 1 ns output step (0.5 ns where
+steps are judged), and shorter preset runs (dc 1.5 us, ripple and iq 2 us, startup
+10 us): about 1 minute a microsecond. The whole sign-off is still above the 30 minute aim.
+
+
+## rail_pump: m=6 on a unit dropped five units' flying caps
+Run: a small deck of one pump unit with m=6 against six units, tt. Seen: 1.29 times one
+unit's charge instead of 6. Cause: ngspice multiplied the MOS devices inside the unit but
+not the cap_cmim subcircuits, so the first cut's BOOST pumped with about three units'
+caps. Fix: the segment's units are repeated instances. The start-up that the first cut
+showed therefore rested on fewer units than the plan names (see the start-up note below).
+
+## rail_clamp: VIN reached 1.68 V when BOOST set
+Run: range bench, ss_cold_hv, low to high range. Seen: 1.786 V in the first cut, 1.677 V
+with leg C halved. Cause: leg C's switch sat between its mirror and VIN, so the mirror's
+drain charged to VDD while the leg was off and dumped into VIN inside the swap gap. Fix:
+the switch moved to the supply side, so the drain stays on VIN. VIN then peaked at 1.526 V
+with eight boost units. With the four units that start-up needs (below) it peaks at 1.608 V
+at ss_cold_hv, over the 1.55 V budget, with device stress at 2.94 V. That budget row stays
+open after three attempts: leg C halved (1.677 V), the switch at the supply side with eight
+units (1.526 V, start-up stalled), four units with leg B under BOOST (1.608 V).
+
+## rail_clamp: VIN reached 1.95 V while EN was low
+Run: reenable bench, ss_cold_hv. Cause: with EN low the bias chain stops, PB rises only in
+weak inversion, and the source legs kept charging a VIN that had no clamp path. Fix: EN
+low pulls PB to VDD and NB to VSS and parks VIN at VSS. VIN then peaked at 1.529 V with
+eight boost units, and peaks at 1.605 V with four, when BOOST re-arms after EN returns.
+
+## rail_clamp: up level 1.56 V at ss_cold_hv
+Run: range bench, ss_cold_hv, high range. Cause: the up tap at 0.28 VG. Fix: 0.27 VG, with
+the divider resized to keep 10.1 MOhm.
+
+## rail_clamp: low-range VIN move 13.6 ns at tt
+Run: clamp bench, tt, low range. Cause: leg C's mirror drain now sits on VIN in every
+range and adds its capacitance there. Not fixed: the move still ends within the 20 ns
+cycle and the ripple rows hold, but it is over the plan's 8 ns (14.3 ns at ss_cold in the
+crossings run).
+
+## Clamp bench: .ic on pump units that no longer exist
+Run: `make crossings`, clamp bench, every crossing. Seen: ngspice stopped on an .ic syntax
+error. Cause: the bench still preset units 5 to 8 after BOOST went down to four units.
+Fix: those lines removed, and the clamp bench rerun alone (build/crossings_clamp).
+
+## Benches: a reset cleared the saves
+Run: range bench, ss_cold_hv. Seen: the stress script refused the run, four device nodes
+not saved. Cause: `reset` after `alterparam` clears the control block's save list. Fix:
+the preset benches save after the reset.
+
+## Whole circuit: start-up stalled with eight real boost units
+Run: startup bench, ss_cold, both ranges. Seen: VOUT 0.34 V (low range) and 0.81 V (high
+range) at 8 us. Cause: once the pump's m=6 was replaced by six real units, BOOST ran eight
+units, which draw more than the clamp's legs can source while VG is low, so VIN collapsed
+to 0.2 V. More leg C current raised VIN to 1.58-1.64 V in the swap gap once VG had
+settled. Fix: BOOST runs four units (segment 3 is two), leg B also runs under BOOST, and
+an NMOS follower feeds VIN from VDD while it is low. Start-up now takes 7.0 us (high) and
+6.8 us (low) at ss_cold.
+
+## Whole circuit: two dc runs stopped at ff_hot
+Run: dc bench, ff_hot, low range, mismatch samples 5 and 7, in the whole sign-off run.
+Seen: ngspice stopped with "timestep too small" at 0.73 us and 0.59 us, naming node vdd,
+so dc_mean had no figure. Rerunning sample 5's deck alone showed that it completes with
+reltol 1e-4 (1.2029 V), with trapezoidal integration (1.2028 V) or with trtol 10
+(1.2029 V), but not without KLU. Fix: trtol 10 in the dc bench alone. The dc bench then
+completes all 80 runs at every corner, 1.191 to 1.214 V (`signoff sim signoff/rail.toml
+dc`); the whole sign-off has not been run again since.
+
+## Crossings: no net up charge at ff, 105 C and 1.62 V in the low range
+Run: pump bench at ff_hot_lv (ff, 1.62 V, 105 C), low range (`make crossings`). Seen:
+-25 fC a cycle at the up level. Cause: the up level is 0.27 VG plus one PMOS VSG, which is
+small when fast and hot, so VIN_up is 1.13 V, while the bench holds VG at 2.05 V, above
+that crossing's settled VG (1.875 V from the replica bench). The packet 2 VIN_up - VG is
+then 0.21 V, and the switches' losses exceed it. At the settled VG the packet would be
+0.38 V. Not mended yet: the whole circuit has not been run at this crossing, and the case
+is listed here rather than kept as a row.
+
+## Supply rejection at 100 MHz short of the stretch goal
+Run: psrr bench, tt, range high (schematic). Seen: 16.9 dB against 20 dB. Three attempts
+were made, each with the whole circuit and with the output stage alone (M1, C1 and a
+10 mA load, VG held through 1 MOhm, ngspice AC analysis at 100 MHz).
+
+| attempt | output stage alone | whole circuit |
+|---|---|---|
+| as built: M1 at L 0.45 um, C1 103 pF | 21.5 dB | 16.9 dB |
+| M1 at L 0.6 um, same width (VGS 54 mV higher) | 22.8 dB | 17.7 dB |
+| C1 doubled to 206 pF | 25.0 dB | 17.2 dB |
+
+Cause: the output stage alone already meets 20 dB, and neither its drain conductance nor
+its gate's coupling to VDD through Cgd moves the whole circuit by more than 0.8 dB. The
+other 4-5 dB come from the loop: the ripple is at twice the clock, where the pump's
+packets land, so it changes the decision pattern, and the bench's difference of two runs
+then holds part of the limit cycle's own 100 MHz content. Fix: none in this version. M1
+stays at L 0.45 um, since 0.6 um costs headroom at ss_cold for 0.8 dB. The stretch row
+stays missed with its best figure.
