@@ -1,5 +1,6 @@
 """ngspice raw-file reader."""
 import numpy as np
+from spicelib import RawRead
 
 
 class RawError(ValueError):
@@ -7,69 +8,29 @@ class RawError(ValueError):
 
 
 def read(path):
-    with open(path, "rb") as f:
-        data = f.read()
-    pos, header = 0, {}
-    names = []
-    while True:
-        end = data.find(b"\n", pos)
-        if end < 0:
-            raise RawError(f"{path}: header ends without Binary: or Values:")
-        line = data[pos:end].decode("latin-1").rstrip("\r")
-        pos = end + 1
-        if line.startswith("Variables:"):
-            try:
-                nvar = int(header["No. Variables"])
-            except (KeyError, ValueError):
-                raise RawError(f"{path}: no variable count before Variables:")
-            for _ in range(nvar):
-                end = data.find(b"\n", pos)
-                if end < 0:
-                    raise RawError(f"{path}: variable list cut short")
-                parts = data[pos:end].decode("latin-1").split()
-                pos = end + 1
-                if len(parts) < 3:
-                    raise RawError(f"{path}: bad variable line {parts}")
-                names.append(parts[1].lower())
-            continue
-        if line.startswith("Binary:") or line.startswith("Values:"):
-            binary = line.startswith("Binary:")
-            break
-        if ":" in line:
-            k, v = line.split(":", 1)
-            header[k.strip()] = v.strip()
+    # Read every trace at once
+    # spicelib reads the traces lazily by default, and a file cut at a point boundary then
+    # passes until a trace is asked for, so all of them are read here.
     try:
-        npts = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: no point count")
-    nvar = len(names)
-    if nvar == 0:
-        raise RawError(f"{path}: no variables")
-    is_complex = "complex" in header.get("Flags", "").lower()
-    if binary:
-        width = 16 if is_complex else 8
-        need = npts * nvar * width
-        body = data[pos:pos + need]
-        if len(body) != need:
-            raise RawError(f"{path}: truncated: {len(body)} of {need} bytes")
-        arr = np.frombuffer(body, dtype="<f8")
-        if is_complex:
-            arr = arr[0::2]
-        arr = arr.reshape(npts, nvar)
-    else:
-        tokens = data[pos:].decode("latin-1").split()
-        arr = np.empty((npts, nvar))
-        k = 0
-        try:
-            for p in range(npts):
-                if int(tokens[k]) != p:
-                    raise RawError(f"{path}: point {p} out of order")
-                k += 1
-                for v in range(nvar):
-                    arr[p, v] = float(tokens[k].split(",")[0])
-                    k += 1
-        except (IndexError, ValueError) as e:
-            raise RawError(f"{path}: values garbled or cut short ({e})")
-    if not np.all(np.isfinite(arr)):
-        raise RawError(f"{path}: non-finite values")
-    return {n: arr[:, i] for i, n in enumerate(names)}
+        raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = raw.get_nr_plots()
+        names = raw.get_trace_names()
+        points = int(raw.get_raw_property("No. Points"))
+        waves = {name.lower(): np.asarray(raw.get_wave(name)) for name in names}
+    except RawError:
+        raise
+    except Exception as error:
+        raise RawError(f"{path}: truncated or garbled ({type(error).__name__}: {error})") from None
+
+    # Check what was read
+    if plots < 1 or not names:
+        raise RawError(f"{path}: no plot with data")
+    for name, wave in waves.items():
+        if len(wave) != points:
+            raise RawError(f"{path}: truncated: {name} holds {len(wave)} of {points} points")
+        if not np.all(np.isfinite(wave)):
+            raise RawError(f"{path}: non-finite values in {name}")
+    for name, wave in waves.items():
+        if np.iscomplexobj(wave) and not np.any(wave.imag):
+            waves[name] = wave.real
+    return waves

@@ -71,3 +71,22 @@ def test_garbled_header_fails(raws, tmp_path):
     bad.write_bytes(data)
     with pytest.raises(rawfile.RawError):
         rawfile.read(bad)
+
+
+def test_truncated_binary_at_point_boundary_fails(raws, tmp_path):
+    # One whole point of three variables cut off; a lazy reader misses this
+    data = (raws / "rc_binary.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-3 * 8])
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(cut)
+
+
+def test_garbled_binary_value_fails(raws, tmp_path):
+    data = bytearray((raws / "rc_binary.raw").read_bytes())
+    body = data.index(b"Binary:\n") + len(b"Binary:\n")
+    data[body + 8 * 7: body + 8 * 8] = b"\xff" * 8
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(bytes(data))
+    with pytest.raises(rawfile.RawError, match="non-finite"):
+        rawfile.read(bad)
