@@ -1,0 +1,218 @@
+// Power-good supervisor testbench
+
+`timescale 1ns/10ps
+
+module ctrl_tb;
+
+  logic clk = 1'b1, up = 1'b1, rst_n = 1'b0, clk_ok = 1'b1;
+  wire  pg;
+
+  rail_ctrl dut (.clk(clk), .up(up), .rst_n(rst_n), .clk_ok(clk_ok), .pg(pg));
+
+  // Reference model
+  // It keeps whole run lengths and the decisions since the last run longer than 8.
+  // Reset counts as one DOWN decision. PG rises after the 64th clean decision and
+  // falls after the 16th equal decision in a row, both at the next falling edge of
+  // clk, and falls at once on reset or clk_ok low, which also restart the count.
+  bit model_last;
+  int model_run, model_clean, cycle, failures, checks;
+  bit model_pg;
+
+  task automatic model_clear();
+    model_last  = 1'b0;
+    model_run   = 1;
+    model_clean = 0;
+    model_pg    = 1'b0;
+  endtask
+
+  task automatic model_edge(bit decision);
+    if (!rst_n) begin
+      model_clear();
+      return;
+    end
+    model_run  = decision == model_last ? model_run + 1 : 1;
+    model_last = decision;
+    if (model_run > 17)
+      model_run = 17;
+    if (!clk_ok)
+      return;
+    model_clean = model_run > 8 ? 0 : model_clean + 1;
+    if (model_run == 16)
+      model_pg = 1'b0;
+    else if (model_clean >= 64)
+      model_pg = 1'b1;
+  endtask
+
+  always @(negedge rst_n) model_clear();
+
+  always @(negedge clk_ok) begin
+    model_clean = 0;
+    model_pg    = 1'b0;
+  end
+
+  // Compare the output with the model
+  task automatic check(string where);
+    checks++;
+    if (pg !== model_pg) begin
+      failures++;
+      if (failures <= 20)
+        $display("ctrl_tb: mismatch at cycle %0d (%s): pg %b, model %b, run %0d",
+                 cycle, where, pg, model_pg, model_run);
+    end
+  endtask
+
+  // Check that a scenario reached the state it was built for
+  // PG is sampled after the next falling edge of clk.
+  task automatic expect_pg(bit level, string what);
+    if (clk) begin
+      clk = 1'b0;
+      #1;
+    end
+    if (model_pg !== level || pg !== level) begin
+      failures++;
+      $display("ctrl_tb: %s: pg %b, model %b, expected %b", what, pg, model_pg, level);
+    end
+  endtask
+
+  // Run one clock cycle with one decision
+  // The pad clock rises at the start (clk falls) and PG shows the previous decision's
+  // outcome. The comparator answers 2 ns later, with BOOST, EN and clk_ok changes,
+  // and clk rises mid-cycle.
+  task automatic step(bit decision, bit reset_n = 1'b1, bit ok = 1'b1);
+    clk = 1'b0;
+    #1;
+    check("cycle");
+    #1;
+    up     = decision;
+    rst_n  = reset_n;
+    clk_ok = ok;
+    #8;
+    clk = 1'b1;
+    cycle++;
+    model_edge(decision);
+    #10;
+  endtask
+
+  task automatic run_of(bit decision, int length);
+    repeat (length) step(decision);
+  endtask
+
+  // Produce the limit cycle of a locked loop
+  // Runs of 1 to 4 equal decisions alternate in direction.
+  int seed = 20261223;
+  bit lock_level = 1'b0;
+
+  task automatic lock(int cycles);
+    int length;
+    while (cycles > 0) begin
+      lock_level = !lock_level;
+      length = 1 + $urandom(seed) % 4;
+      seed = seed + 1;
+      if (length > cycles)
+        length = cycles;
+      run_of(lock_level, length);
+      cycles -= length;
+    end
+  endtask
+
+  // Stop the clock at one level, let clk_ok fall, then restart
+  // clk_ok comes back a few cycles after the clock, with a decision.
+  task automatic stop_clock(bit level, int ok_after_ns, int ok_back_cycles);
+    clk = level;
+    #(ok_after_ns);
+    check("stopped, clk_ok high");
+    clk_ok = 1'b0;
+    #5;
+    check("clk_ok low");
+    if (pg !== 1'b0) begin
+      failures++;
+      $display("ctrl_tb: pg %b 5 ns after clk_ok fell", pg);
+    end
+    #(2000 - ok_after_ns);
+    check("stopped, clk_ok low");
+    repeat (ok_back_cycles) begin
+      lock_level = !lock_level;
+      step(lock_level, 1'b1, 1'b0);
+    end
+  endtask
+
+  initial begin
+    model_clear();
+    $display("ctrl_tb: start-up under BOOST");
+    repeat (20) step(1'b1, 1'b0);
+    expect_pg(1'b0, "pg during BOOST");
+
+    $display("ctrl_tb: first DOWN ends BOOST, lock");
+    step(1'b0, 1'b1);
+    lock(150);
+    expect_pg(1'b1, "pg after lock");
+
+    $display("ctrl_tb: run of 15 with PG high");
+    run_of(!lock_level, 15);
+    lock_level = !lock_level;
+    expect_pg(1'b1, "pg after a run of 15");
+    lock(20);
+
+    $display("ctrl_tb: run of 16 with PG high");
+    run_of(!lock_level, 15);
+    lock_level = !lock_level;
+    expect_pg(1'b1, "pg at the 15th equal decision");
+    step(lock_level);
+    expect_pg(1'b0, "pg at the 16th equal decision");
+    lock(100);
+    expect_pg(1'b1, "pg after lock again");
+
+    $display("ctrl_tb: lost regulation, stuck UP then stuck DOWN");
+    run_of(1'b1, 200);
+    expect_pg(1'b0, "pg while stuck UP");
+    lock_level = 1'b1;
+    lock(100);
+    expect_pg(1'b1, "pg after stuck UP");
+    run_of(1'b0, 200);
+    expect_pg(1'b0, "pg while stuck DOWN");
+    lock_level = 1'b0;
+    lock(100);
+
+    $display("ctrl_tb: runs of 8 and 9 during qualification");
+    run_of(1'b1, 30);
+    lock_level = 1'b1;
+    lock(30);
+    run_of(!lock_level, 8);
+    lock_level = !lock_level;
+    lock(25);
+    expect_pg(1'b0, "pg 63 cycles after a long run, with a run of 8 in between");
+    lock(1);
+    expect_pg(1'b1, "pg 64 cycles after a long run, with a run of 8 in between");
+    run_of(1'b1, 30);
+    lock_level = 1'b1;
+    lock(30);
+    run_of(!lock_level, 9);
+    lock_level = !lock_level;
+    lock(63);
+    expect_pg(1'b0, "pg 63 cycles after a run of 9");
+    lock(1);
+    expect_pg(1'b1, "pg 64 cycles after a run of 9");
+
+    $display("ctrl_tb: clock stopped low, clk_ok falls after 600 ns");
+    stop_clock(1'b0, 600, 5);
+    lock(100);
+    expect_pg(1'b1, "pg after the clock came back");
+
+    $display("ctrl_tb: clock stopped high, clk_ok falls after 800 ns");
+    stop_clock(1'b1, 800, 3);
+    lock(100);
+    expect_pg(1'b1, "pg after the clock came back");
+
+    $display("ctrl_tb: EN toggled, BOOST again");
+    repeat (12) step(1'b1, 1'b0);
+    expect_pg(1'b0, "pg during BOOST");
+    step(1'b0, 1'b1);
+    lock(120);
+    expect_pg(1'b1, "pg after the second start-up");
+
+    $display("ctrl_tb: %0d cycles, %0d checks", cycle, checks);
+    $display("ctrl_tb: mismatches %0d", failures);
+    $finish;
+  end
+
+endmodule
