@@ -12,11 +12,33 @@ SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 BLOCKS    := pump clamp cmp replica seq
 CROSSINGS := ss_cold,ff_hot_lv,ff_wcs_hot,ss_bcs_cold
 
-.PHONY: all build layout main test sim blocks crossings plots clean
+.PHONY: all build ctrl layout main test sim blocks crossings supervisor plots clean
 
 all: build
 
-build: build/spice/rail_array_sch.sp layout build/stress.inc
+STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+build: build/spice/rail_array_sch.sp layout build/stress.inc ctrl
+
+# Synthesise the supervisor and write its transistor and event-driven views
+ctrl: build/spice/rail_ctrl.sp build/ctrl/rail_ctrl_cosim.vvp
+
+build/ctrl/rail_ctrl_gl.v: rtl/rail_ctrl.sv flow/synth.tcl
+	@mkdir -p $(dir $@)
+	yosys -q -l build/ctrl/synth.log -c flow/synth.tcl > /dev/null
+
+build/spice/rail_ctrl.sp: build/ctrl/rail_ctrl_gl.v tools/ctrl_spice.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/ctrl_spice.py $< --spice $@
+
+# Compile the event-driven view for d_cosim
+# Icarus reports every ifnone path of the kit's models that it drops, so its log is kept
+# apart. Timing checks are left out, as the flow's timing rows judge them.
+build/ctrl/rail_ctrl_cosim.vvp: build/ctrl/rail_ctrl_gl.v tools/ctrl_spice.py
+	$(PYTHON) tools/ctrl_spice.py $< --wrapper build/ctrl/rail_ctrl_cosim.v
+	iverilog -g2012 -gno-specify -s rail_ctrl_cosim -o $@ build/ctrl/rail_ctrl_cosim.v $< \
+	  $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v \
+	  > build/ctrl/rail_ctrl_cosim.log 2>&1 || { cat build/ctrl/rail_ctrl_cosim.log; exit 1; }
 
 # Rename the array's schematic for the quiescent-current bench
 build/spice/rail_array_sch.sp: spice/rail_array.sp
@@ -54,6 +76,11 @@ crossings: build
 	-$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) track --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.md
+
+# Run the supervisor's block benches at every corner and the low-supply crossing
+# A missed figure is printed, not fatal: these benches are not in CI yet.
+supervisor: build
+	-$(SIGNOFF) sim benches/supervisor.toml ls supervisor -j 4 --out build/supervisor
 
 # Run what CI runs
 # The drawn-array configuration runs beside the whole circuit on one more core.

@@ -1,0 +1,138 @@
+ls: supervisor level shifters and clock detector
+.param vout0=1.2
+.param tr=200p
+
+* Use the Sparse solver
+* With KLU the time step stalled shortly after a clock edge at random corners, with
+* trouble reported on VOUT.
+.option sparse
+
+* Supplies
+* The next stages have their own VOUT feed, so that i_vout_ua is the block's own current,
+* including what it takes to charge their inputs. The rail's capacitance stands for the
+* logic that it feeds.
+Vdd VDD 0 {vdd}
+Vouts VOUTS 0 {vout0}
+Rout VOUTS VOUT 10
+Cout VOUT 0 100p
+Vloads VOUTL 0 {vout0}
+
+* Clock through 50 Ohm with 100 ps edges
+* CLK is the running pulse gated by two windows. It stops high at 2.005 us, restarts at
+* 3.515 us and stops low at 4.515 us. Each window changes while the pulse holds still.
+Vrun RUN 0 PULSE(0 1 5n 100p 100p 9.9n 20n)
+Vwin WIN 0 PWL(0 1 2.008u 1 2.0081u 0 3.508u 0 3.5081u 1 4.52u 1 4.5201u 0)
+Vhold HOLD 0 PWL(0 0 2.008u 0 2.0081u 1 3.508u 1 3.5081u 0)
+Bclk CLKS 0 V = {vdd}*(v(RUN)*v(WIN) + v(HOLD))
+Rclk CLKS CLK 50
+
+* Load CLK with rail_seq's input stage and the pad wire
+XLCN LCK CLK 0 0 sg13_hv_nmos w=1u l=0.45u
+XLCP LCK CLK VDD VDD sg13_hv_pmos w=2u l=0.4u
+CLCK LCK 0 2f
+CWCLK CLK 0 30f
+
+* Decisions 3 ns after each clock rise, reversing after 1, 2 or 3 cycles
+Vup UPBS 0 PWL(0 0
++ 48n 0 {48n+tr} {vdd} 68n {vdd} {68n+tr} 0 128n 0 {128n+tr} {vdd} 168n {vdd} {168n+tr} 0
++ 188n 0 {188n+tr} {vdd} 248n {vdd} {248n+tr} 0 288n 0 {288n+tr} {vdd} 308n {vdd} {308n+tr} 0
++ 1008n 0 {1008n+tr} {vdd} 1028n {vdd} {1028n+tr} 0 1088n 0 {1088n+tr} {vdd} 1128n {vdd} {1128n+tr} 0
++ 1148n 0 {1148n+tr} {vdd} 1208n {vdd} {1208n+tr} 0 1248n 0 {1248n+tr} {vdd} 1268n {vdd} {1268n+tr} 0
++ 1328n 0 {1328n+tr} {vdd} 1368n {vdd} {1368n+tr} 0 1388n 0 {1388n+tr} {vdd} 1448n {vdd} {1448n+tr} 0
++ 1488n 0 {1488n+tr} {vdd} 1508n {vdd} {1508n+tr} 0 1568n 0 {1568n+tr} {vdd} 1608n {vdd} {1608n+tr} 0
++ 1628n 0 {1628n+tr} {vdd} 1688n {vdd} {1688n+tr} 0 1728n 0 {1728n+tr} {vdd} 1748n {vdd} {1748n+tr} 0
++ 1808n 0 {1808n+tr} {vdd} 1848n {vdd} {1848n+tr} 0 1868n 0 {1868n+tr} {vdd} 1928n {vdd} {1928n+tr} 0)
+Rup UPBS UPB 1k
+
+* BOOST high until 0.5 us, as after enable
+Vbst BSTS 0 PWL(0 {vdd} 500n {vdd} {500n+tr} 0)
+Rbst BSTS BOOST 1k
+CWBST BOOST 0 25f
+
+xdut VOUT 0 CLK UPB BOOST CKS UPS BSTB CKOK rail_ls
+
+* Wire from rail_cmp and the clamp's inputs on UPB, as in the core
+CWUPB UPB 0 25f
+
+* Next stages: the supervisor's cells on each output, with estimated wire
+* CKS and UPS reach them through 0 V sources, which read the charge that they take.
+Vmcks CKS CKSL 0
+Vmups UPS UPSL 0
+xf1 q1 CKSL UPSL BSTB VOUTL 0 sg13g2_dfrbpq_1
+xf2 q2 CKSL q1 BSTB VOUTL 0 sg13g2_dfrbpq_1
+xf3 q3 CKSL q2 BSTB VOUTL 0 sg13g2_dfrbpq_1
+xf4 q4 0 q3 BSTB VOUTL 0 sg13g2_dfrbpq_1
+xf5 q5 0 q4 BSTB VOUTL 0 sg13g2_dfrbpq_1
+xg1 gclk CKSL VOUTL VOUTL 0 sg13g2_lgcp_1
+xx1 x1 UPSL q1 VOUTL 0 sg13g2_xor2_1
+xx2 x2 UPSL q1 VOUTL 0 sg13g2_xnor2_1
+xa1 a1 BSTB CKOK VOUTL 0 sg13g2_and2_1
+CWCKS CKSL 0 10f
+CWUPS UPSL 0 10f
+CWBSTB BSTB 0 10f
+CWCKOK CKOK 0 5f
+
+.control
+save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(BSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
+echo "ls: transient to 6 us, clock stopped high at 2 us and low at 4.5 us"
+tran 20p 6u 0 0.5n
+
+meas tran vdd_v find v(CLK) at=9n
+meas tran vout_v avg v(VOUT) from=1u to=2u
+let vh = vdd_v/2
+let vo = vout_v/2
+
+* Find the last clock edge before each stop
+meas tran t_stop_high when v(CLK)=vh rise=last from=1.9u to=3.4u
+meas tran t_stop_low when v(CLK)=vh fall=last from=4.4u to=5.9u
+
+* Measure the trip time after each stop
+meas tran t_trip_high when v(CKOK)=vo fall=1 from=2u
+meas tran t_trip_low when v(CKOK)=vo fall=1 from=4.5u
+let t_ckok_high_ns = (t_trip_high - t_stop_high)*1e9
+let t_ckok_low_ns = (t_trip_low - t_stop_low)*1e9
+
+* Check CKOK while the clock runs, and after the restart
+meas tran ckok_min1 min v(CKOK) from=0.2u to=2.005u
+meas tran ckok_min2 min v(CKOK) from=3.7u to=4.515u
+let ckok_min_run_v = min(ckok_min1, ckok_min2)
+meas tran t_recover when v(CKOK)=vo rise=1 from=3.51u
+let t_ckok_recover_ns = (t_recover - 3.515u)*1e9
+
+* Measure the delays at cycle 60
+meas tran tclk_fall when v(CLK)=vh fall=60
+meas tran tcks_rise when v(CKS)=vo rise=60
+meas tran tclk_rise when v(CLK)=vh rise=60
+meas tran tcks_fall when v(CKS)=vo fall=60
+let delay_cks_ns = (tcks_rise - tclk_fall)*1e9
+let delay_cks_fall_ns = (tcks_fall - tclk_rise)*1e9
+meas tran tupb when v(UPB)=vh rise=1 from=1u
+meas tran tups when v(UPS)=vo fall=1 from=1u
+let delay_ups_ns = (tups - tupb)*1e9
+meas tran tbst when v(BOOST)=vh fall=1
+meas tran tbstb when v(BSTB)=vo rise=1
+let delay_bstb_ns = (tbstb - tbst)*1e9
+
+* Measure the VOUT current while the clock runs
+meas tran iv avg i(Vouts) from=1u to=2u
+let i_vout_ua = -iv*1e6
+
+* Take out the charge that the next stages' inputs draw
+let iload = i(Vmcks)*(i(Vmcks) gt 0) + i(Vmups)*(i(Vmups) gt 0)
+meas tran il avg iload from=1u to=2u
+let i_load_ua = il*1e6
+let i_vout_own_ua = i_vout_ua - i_load_ua
+
+echo "t_ckok_high_ns = $&t_ckok_high_ns"
+echo "t_ckok_low_ns = $&t_ckok_low_ns"
+echo "ckok_min_run_v = $&ckok_min_run_v"
+echo "t_ckok_recover_ns = $&t_ckok_recover_ns"
+echo "delay_cks_ns = $&delay_cks_ns"
+echo "delay_cks_fall_ns = $&delay_cks_fall_ns"
+echo "delay_ups_ns = $&delay_ups_ns"
+echo "delay_bstb_ns = $&delay_bstb_ns"
+echo "i_vout_ua = $&i_vout_ua"
+echo "i_load_ua = $&i_load_ua"
+echo "i_vout_own_ua = $&i_vout_own_ua"
+.endc
+.end

@@ -1,0 +1,113 @@
+supervisor: level shifters with the logic's transistor and event-driven views
+.param vout0=1.2
+.param tr=200p
+.include spice/rail_ctrl_cosim.sp
+
+* Use the Sparse solver
+* With KLU the time step stalled shortly after a clock edge at random corners, with
+* trouble reported on VOUT.
+.option sparse
+
+* Supplies
+* Each copy of rail_ls and its logic has its own VOUT feed, so that i_supervisor_ua
+* is read for the transistor view alone.
+Vdd VDD 0 {vdd}
+Vouts VOUTS 0 {vout0}
+Rout VOUTS VOUT 10
+Cout VOUT 0 100p
+Vcos VCOSS 0 {vout0}
+Rcos VCOSS VCOS 10
+Ccos VCOS 0 100p
+
+* Clock through 50 Ohm with 100 ps edges, stopped high at 3.405 us
+Vrun RUN 0 PULSE(0 1 5n 100p 100p 9.9n 20n)
+Vwin WIN 0 PWL(0 1 3.408u 1 3.4081u 0)
+Vhold HOLD 0 PWL(0 0 3.408u 0 3.4081u 1)
+Bclk CLKS 0 V = {vdd}*(v(RUN)*v(WIN) + v(HOLD))
+Rclk CLKS CLK 50
+
+* Load CLK with rail_seq's input stage and the pad wire
+XLCN LCK CLK 0 0 sg13_hv_nmos w=1u l=0.45u
+XLCP LCK CLK VDD VDD sg13_hv_pmos w=2u l=0.4u
+CLCK LCK 0 2f
+CWCLK CLK 0 30f
+
+* Decisions 3 ns after each clock rise
+* Stream A (runs of 2 and 3) qualifies PG up to 2.2 us. Stream B (runs of 1, 2 and 3)
+* follows up to the clock stop, and both are low at each change-over.
+Vpa PA 0 PWL(0 0 8n 0 {8n+tr} 1 48n 1 {48n+tr} 0 100n 0) r=0
+Vpb PB 0 PWL(0 0 8n 0 {8n+tr} 1 28n 1 {28n+tr} 0 68n 0 {68n+tr} 1 128n 1 {128n+tr} 0
++ 148n 0 {148n+tr} 1 188n 1 {188n+tr} 0 240n 0) r=0
+Vsa SELA 0 PWL(0 1 2.2u 1 2.2001u 0)
+Vsb SELB 0 PWL(0 0 2.2u 0 2.2001u 1 3.4u 1 3.4001u 0)
+Bup UPBS 0 V = {vdd}*(1 - v(PA)*v(SELA) - v(PB)*v(SELB))
+Rup UPBS UPB 1k
+
+* BOOST holds the logic in reset until 0.3 us
+Vbst BSTS 0 PWL(0 {vdd} 300n {vdd} {300n+tr} 0)
+Rbst BSTS BOOST 1k
+CWBST BOOST 0 25f
+CWUPB UPB 0 25f
+
+* Transistor view
+xls VOUT 0 CLK UPB BOOST CKS UPS BSTB CKOK rail_ls
+xctl VOUT 0 CKS UPS BSTB CKOK PG rail_ctrl
+CWCKS CKS 0 10f
+CWUPS UPS 0 10f
+CWBSTB BSTB 0 10f
+CWCKOK CKOK 0 5f
+CLPG PG 0 50f
+
+* Event-driven view
+xlsc VCOS 0 CLK UPB BOOST CKSC UPSC BSTBC CKOKC rail_ls
+xctc VCOS 0 CKSC UPSC BSTBC CKOKC PGC rail_ctrl_cosim
+CWCKSC CKSC 0 10f
+CWUPSC UPSC 0 10f
+CWBSTBC BSTBC 0 10f
+CWCKOKC CKOKC 0 5f
+CLPGC PGC 0 50f
+
+.control
+save v(CLK) v(UPB) v(BOOST) v(CKS) v(UPS) v(BSTB) v(CKOK) v(PG) v(PGC) v(CKOKC) v(VOUT) i(Vouts) i(Vcos)
+echo "supervisor: transient to 4.6 us, clock stopped high at 3.405 us"
+tran 20p 4.6u 0 0.5n
+
+meas tran vdd_v find v(CLK) at=9n
+meas tran vout_v avg v(VOUT) from=0.6u to=1.6u
+let vh = vdd_v/2
+let vo = vout_v/2
+
+* Count the cycles from the reset's release to PG
+meas tran t_release when v(BSTB)=vo rise=1
+meas tran t_pg when v(PG)=vo rise=1
+meas tran t_pgc when v(PGC)=vo rise=1
+let pg_cycles = (t_pg - t_release)/20n
+let pg_cycles_cosim = (t_pgc - t_release)/20n
+
+* Check that PG holds through stream B
+meas tran pg_min_b min v(PG) from=2.2u to=3.405u
+meas tran pgc_min_b min v(PGC) from=2.2u to=3.405u
+
+* Measure PG's fall after the clock stops
+meas tran t_stop when v(CLK)=vh rise=last from=3.3u to=4.5u
+meas tran t_pg_off when v(PG)=vo fall=1 from=3.3u
+meas tran t_pgc_off when v(PGC)=vo fall=1 from=3.3u
+let t_pg_fall_ns = (t_pg_off - t_stop)*1e9
+let t_pg_fall_cosim_ns = (t_pgc_off - t_stop)*1e9
+
+* Measure the VOUT current in both streams
+meas tran iq avg i(Vouts) from=0.6u to=1.6u
+meas tran ir avg i(Vouts) from=2.2u to=3.16u
+let i_supervisor_qualify_ua = -iq*1e6
+let i_supervisor_ua = -ir*1e6
+
+echo "pg_cycles = $&pg_cycles"
+echo "pg_cycles_cosim = $&pg_cycles_cosim"
+echo "pg_min_run_v = $&pg_min_b"
+echo "pg_min_run_cosim_v = $&pgc_min_b"
+echo "t_pg_fall_ns = $&t_pg_fall_ns"
+echo "t_pg_fall_cosim_ns = $&t_pg_fall_cosim_ns"
+echo "i_supervisor_qualify_ua = $&i_supervisor_qualify_ua"
+echo "i_supervisor_ua = $&i_supervisor_ua"
+.endc
+.end

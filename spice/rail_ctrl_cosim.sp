@@ -1,0 +1,28 @@
+* Supervisor logic, event-driven view
+
+.subckt rail_ctrl_cosim VOUT VSS CKS UPS BSTB CKOK PG
+
+* Load the inputs as the gate-level netlist does
+* Pin capacitance from the kit's typical Liberty, summed over the cells on each input
+CPCK CKS VSS 13f
+CPUP UPS VSS 13f
+CPRS BSTB VSS 28f
+CPOK CKOK VSS 2.5f
+
+* Sample the inputs at one threshold
+* A band between two thresholds would hand Icarus an unknown on every slow edge, which
+* the flip-flops take as a clock edge with an unknown result.
+ABR [CKS UPS BSTB CKOK] [DCK DUP DRS DOK] ctrl_adc
+.model ctrl_adc adc_bridge in_low=0.6 in_high=0.6
+
+* Run the gate-level netlist in Icarus
+* The wrapper takes one input vector, most significant bit first, in this order.
+ACT [DCK DUP DRS DOK] [DPG] ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/rail_ctrl_cosim.vvp"]
+
+* Drive PG from VOUT through a kit buffer
+ADA [DPG] [PGI] ctrl_dac
+.model ctrl_dac dac_bridge out_low=0 out_high=1.08 t_rise=0.1n t_fall=0.1n
+XPG PG PGI VOUT VSS sg13g2_buf_1
+CWPGI PGI VSS 1f
+.ends rail_ctrl_cosim

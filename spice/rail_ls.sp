@@ -1,0 +1,50 @@
+* Supervisor level shifters and clock detector
+
+.subckt rail_ls VOUT VSS CLK UPB BOOST CKS UPS BSTB CKOK
+
+* Shift the clock into the VOUT domain
+XKN CKS CLK VSS VSS sg13_hv_nmos w=1u l=0.45u      $ CKS falls 0.15 ns after CLK rises
+XKP CKS CLK VOUT VOUT sg13_hv_pmos w=2u l=0.4u     $ rises 1.3 ns after CLK falls into 25 fF, ss_cold at 1.08 V
+
+* Shift UP and BOOST
+XUN UPS UPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u    $ one logic input and its wire
+XUP UPS UPB VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+XBN BSTB BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ static reset line, speed does not matter
+XBP BSTB BOOST VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+
+* Charge the detector nodes from VOUT
+* Each source is four stacked PMOS with their gates at VSS, in saturation up to the trip
+* level, from 28 nA (ss_cold, 1.08 V) to 94 nA (ff_hot, 1.32 V).
+XSA1 SA1 VSS VOUT VOUT sg13_hv_pmos w=0.3u l=6.5u  $ 60 nA at tt, trips 0.25 us after the clock stops
+XSA2 SA2 VSS SA1 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XSA3 SA3 VSS SA2 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XSA4 DA VSS SA3 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XSB1 SB1 VSS VOUT VOUT sg13_hv_pmos w=0.3u l=6.5u  $ as XSA1 to XSA4
+XSB2 SB2 VSS SB1 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XSB3 SB3 VSS SB2 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XSB4 DB VSS SB3 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XCA DA VSS cap_cmim w=3.6u l=3.6u                  $ 20 fF, sets the trip time with the source
+XCB DB VSS cap_cmim w=3.6u l=3.6u                  $ as XCA
+
+* Discharge DA while CLK is high and DB while it is low
+XDA DA CLK VSS VSS sg13_hv_nmos w=0.3u l=0.45u     $ clears 20 fF in well under a half cycle
+XDB DB CKS VSS VSS sg13_hv_nmos w=0.3u l=0.45u     $ as XDA
+
+* Combine the two nodes and buffer CKOK
+XNA CKN DA VSS VSS sg13_hv_nmos w=1u l=0.45u       $ wide against the PMOS stack, so the trip level stays low
+XNB CKN DB VSS VSS sg13_hv_nmos w=1u l=0.45u       $ as XNA
+XPA NP DA VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u
+XPB CKN DB NP VOUT sg13_hv_pmos w=0.5u l=0.4u
+XIN CKI CKN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XIP CKI CKN VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+XON CKOK CKI VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XOP CKOK CKI VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+
+* Estimated wire loads
+CWSA SA3 VSS 0.5f
+CWSB SB3 VSS 0.5f
+CWDA DA VSS 1f
+CWDB DB VSS 1f
+CWCN CKN VSS 1f
+CWCI CKI VSS 1f
+.ends rail_ls
