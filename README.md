@@ -50,19 +50,19 @@ loads. The array's own rows (track_dvgs) simulate Magic's full extraction.
 | step_low_min | >= 1.08 V | 1.169 | 1.169 | 1.162 | 1.171 | 1.168 | schematic | met |
 | step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
 | ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
-| startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.566 | 2.658 | schematic | met |
+| startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
 | iq_high | <= 300 uA | 244.9 |  |  |  |  | schematic | met |
 | iq_low | <= 150 uA | 129.7 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
-| model_agreement | <= 15 mV |  |  |  |  |  |  | no figure, pending |
+| model_agreement | <= 15 mV | 2.673 | 0.7141 | 1.607 | 1.24 | 5.818 | schematic | met |
 | main_tt | <= 120 mV | 66.04 |  |  |  |  | schematic | met |
 | main_corners | <= 120 mV | 66.04 | 64.43 | 73.6 | 60.02 | 66.18 | schematic | met |
 | device_stress | <= 3.3 V | 2.676 | 2.616 | 2.456 | 2.92 | 2.768 | schematic | met |
-| ctrl_bench | <= 0  |  |  |  |  |  |  | no figure, pending |
-| ctrl_reset | <= 0  |  |  |  |  |  |  | no figure, pending |
-| ctrl_route | <= 0  |  |  |  |  |  |  | no figure, pending |
-| ctrl_setup | >= 0 ns |  |  |  |  |  |  | no figure, pending |
-| ctrl_hold | >= 0 ns |  |  |  |  |  |  | no figure, pending |
+| ctrl_bench | <= 0  | 0 |  |  |  |  | configured | met |
+| ctrl_reset | <= 0  | 0 |  |  |  |  | configured | met |
+| ctrl_route | <= 0  | 0 |  |  |  |  | configured | met |
+| ctrl_setup | >= 0 ns | 6.208 |  |  |  |  | configured | met |
+| ctrl_hold | >= 0 ns | 0.1 |  |  |  |  | configured | met |
 | step_high_min_band | >= 1.08 V | 1.102 | 1.107 | 1.094 | 1.102 | 1.093 | schematic | met |
 | step_high_max_band | <= 1.32 V | 1.28 | 1.278 | 1.287 | 1.28 | 1.286 | schematic | met |
 | step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.14 | 1.128 | schematic | met |
@@ -86,46 +86,50 @@ loads. The array's own rows (track_dvgs) simulate Magic's full extraction.
 | cmp_shift_r10k | >= -1 <= 1 mV | -0.036 | -0.024 | 0.3438 | -0.048 | 0 | schematic | met |
 | cmp_shift_mismatch | >= -1 <= 1 mV | 0.072 | 0.012 | 0.012 | 0.036 | -0.012 | schematic | met |
 | cmp_decide | <= 3 ns | 1.29 | 1.736 | 2.197 | 1.1 | 1.143 | schematic | met |
+| model_dc_band | <= 35 mV | 8.504 | 10.89 | 13.11 | 10.66 | 13.91 | schematic | met |
 | track_dvgs | >= -4 <= 4 mV | 0.1908 | 0.1897 | 0.1918 | 0.1923 | 0.192 | layout | met |
 | track_dvgs_mismatch | >= -4 <= 4 mV | 2.431 |  |  |  |  | layout | met |
 
 <!-- end of results -->
 
+signoff labels a command bench's figures by the netlist it was given. model_agreement
+compares the model with the whole circuit on that netlist, model_dc_band is the model's
+own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
+of the kit's OpenROAD flow, which signoff labels "configured".
+
 The last whole run (`.ci/run` on a clean clone, 8 cores) ended `SIGNOFF PASS` for the
-array and `SIGNOFF FAIL` for the whole circuit. Its only failure not on the pending list
-was dc_mean, where 2 of 80 runs (ff_hot, low range, samples 5 and 7) stopped with ngspice's
-"timestep too small". The dc bench now sets trtol to 10, and its figures in the table come
-from the dc bench alone, run again at every corner with all 80 samples (`signoff sim
-signoff/rail.toml dc`): 1.191 to 1.214 V. The whole run was not repeated after that
-change, so nothing is signed off. What stays open:
+array and `SIGNOFF OPEN` for the whole circuit, in 36.6 minutes against CI's 30 minute
+aim and the project's 60 minute ceiling. The whole circuit used 239 CPU-minutes, most of
+it in dc (73), startup (45) and main (36). Every row of the table is met but these:
 
 - range_vin and reenable_vin: VIN reaches 1.61 V at ss_cold_hv when BOOST re-arms,
   against the design's 1.55 V budget, while every device stays within its 3.3 V rating
-  (range_stress and reenable_stress).
-- The model, the supervisor logic and their rows are not built yet.
-- The stretch row psrr_100mhz reaches 18.4 dB against 20 dB.
+  (range_stress and reenable_stress). Three attempts are recorded in doc/failures.md, and
+  both rows stand on the pending list (signoff/pending).
+- The stretch row psrr_100mhz reaches 18.4 dB against 20 dB. It is printed and gates
+  nothing.
 
-The run took 60.8 minutes, against CI's 30 minute aim and the project's 60 minute
-ceiling. The whole circuit used 398 CPU-minutes, most of it in dc (118), startup (97) and
-main (60), at about 1.4 CPU-minutes a microsecond of circuit. Since that run the whole
-circuit uses every core beside the array's configuration, which has not been timed yet.
-`make test` prints each bench's CPU-minutes.
+The power-good supervisor is built and tested as blocks (rail_ls, rail_ctrl), but it is
+not wired into rail_top yet, so PG is not a port. The pending list says why.
 
 ## Commands
 
-You need `signoff`, the project's sign-off tool, with ngspice, Magic, netgen, KLayout
-and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every figure against the
-specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+You need `signoff`, the project's sign-off tool, with ngspice, Magic, netgen, KLayout,
+Yosys, Icarus Verilog, OpenROAD with its flow scripts and the IHP SG13G2 kit under
+`$PDK_ROOT`. The model and the post scripts read ngspice's raw files through spicelib 1.6.4
+from PyPI, which .ci/run installs for /usr/bin/python3. signoff judges every figure against
+the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list
 (signoff/pending), which CI prints.
 
-    make main     # draw and extract the array, then run the main bench at typical
+    make main     # draw and extract the array, synthesise the supervisor, run the main bench at typical
     make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 
 `make sim BENCH=step CORNER=ss_hot RANGE=1` runs one bench at one corner, `make blocks`
-runs the block benches at typical, and `make crossings` runs them at the crossings of the
-ranges (doc/crossings.md). `make layout` draws the array into build/gds/ and writes its
-lumped extraction into build/extracted/. Neither is committed.
+runs the block benches at typical, `make crossings` runs them at the crossings of the
+ranges (doc/crossings.md), and `make supervisor` runs the supervisor's block benches.
+`make layout` draws the array into build/gds/ and writes its lumped extraction into
+build/extracted/. Neither is committed.
 
 ## Ports
 
@@ -140,7 +144,8 @@ lumped extraction into build/extracted/. Neither is committed.
 
 After a RANGE change the load must stay at 5 mA, the load both ranges share, for
 t_range = 1.0 us before it moves to the new range's other end. The power-good output PG
-comes with the supervisor and is not a port yet.
+is not a port yet. Its supervisor (rail_ls and rail_ctrl) is built and tested as blocks,
+but is not wired into rail_top (see signoff/pending).
 
 ## Absolute maximum conditions
 
@@ -154,11 +159,13 @@ These are not protected in this version:
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file (rail_array, rail_out, rail_replica, rail_cmp, rail_clamp, rail_pump, rail_seq) and rail_top.sp, the wiring |
+| spice/ | one block a file (rail_array, rail_out, rail_replica, rail_cmp, rail_clamp, rail_pump, rail_seq, rail_ls), the logic's d_cosim view and rail_top.sp, the wiring |
 | layout/ | rail_array.py, which draws the output array, and lump.py, which writes its lumped extraction |
 | benches/ | ngspice decks of the specification's rows and the project's own; benches/blocks/ and benches/array/ hold the block benches |
 | signoff/ | rail.toml (kind models, the whole circuit) and array.toml (kind analog, the drawn array), their locked limits, and the pending list |
 | doc/ | datasheet.md, design_review.rst (the review table), failures.md, crossings.md and the plots |
-| tools/ | the device-stress post script, the CPU-time report, the results table and the plots |
-| model/ | the ngspice raw-file reader |
-| tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tools/ | the device-stress post script, the CPU-time report, the results table, the plots and the writer of the logic's SPICE views |
+| model/ | the regulator's model (regulator.py), its command bench (bench.py), the waveform measurements and the raw-file reader |
+| rtl/ | rail_ctrl.sv, the power-good supervisor's logic |
+| flow/ | the supervisor's synthesis script and its run through the kit's OpenROAD flow |
+| tests/ | pytest cases, their inputs in tests/cases/, the supervisor's testbenches in tests/ctrl/, and planted faults in tests/faults/ |

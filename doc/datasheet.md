@@ -5,7 +5,7 @@ logic of a SerDes retimer from a 1.62 to 1.98 V supply, with no decoupling on th
 from -40 to 105 C. Every figure below names the run that made it and whether it comes
 from the schematic, the extracted layout or the model. In the whole-circuit rows the
 output array is simulated through its lumped extraction and every other block as
-schematic transistors with estimated wire loads. There is no model yet.
+schematic transistors with estimated wire loads.
 
 ## Function
 
@@ -99,8 +99,85 @@ The last row holds R1 and leakage.
 | R1 and the rest | 40.5 | 10.3 |
 | total (iq_high, iq_low) | 244.9 | 129.7 |
 
-The total leaves 20 uA of the 150 uA low-range limit for the supervisor, which is not built
-yet.
+The total leaves 20 uA of the 150 uA low-range limit for the supervisor, which is built as
+blocks but not yet wired in (see Supervisor below).
+
+## Model
+
+The Python model in model/ predicts the rail from the blocks' own simulations at the same
+corner, and reaches records that no transient can, such as a 1 ms random load profile. The
+model bench (`make sim BENCH=model CORNER=tt`) simulates, through the netlist that
+signoff supplies (the lumped extraction of the array, schematic transistors elsewhere):
+the array's gate-source voltage against current for M1 and M2, the preamplifier's gain
+and offset, C_G and Cgs, the pump's packet at both clamp levels, the output stage's
+response to a 200 ps edge, and .noise of the output stage. It then fits the model and runs
+the whole circuit through one high-range step from 5 to 20 mA, whose minimum the model
+must match within 15 mV (model_agreement).
+
+The DC point is VREF times the divider's ratio plus M2's gate-source voltage at its
+current, less M1's at the load. Its spread is taken from the kit's mismatch constants and
+the devices' sizes (comparator pair, divider, M1 against M2). The loop makes one decision
+a cycle and lands a packet on each clock edge. The noise figure is an estimate from .noise
+of the output stage with VG held, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+The figures below come from the model bench in the last whole sign-off run (`make test`
+on a clean clone). The transistor column is the whole circuit with the array's lumped
+extraction. The DC error's worst case is the systematic error plus three sigma of the
+mismatch terms, at 10 mA in the high range. The profile holds steps between 5 and 20 mA
+with 200 ps edges for 1 ms of loop time (seed 20261223).
+
+| figure | tt | ss_cold | ss_hot | ss_cold_hv | ff_hot | unit | source |
+|---|---|---|---|---|---|---|---|
+| minimum after the 5 to 20 mA step, model | 1.133 | 1.139 | 1.122 | 1.137 | 1.137 | V | model |
+| minimum after the 5 to 20 mA step, transistors | 1.136 | 1.138 | 1.124 | 1.138 | 1.131 | V | schematic with lumped array |
+| difference (model_agreement, at most 15) | 2.7 | 0.7 | 1.6 | 1.2 | 5.8 | mV | model against schematic |
+| DC output at 10 mA | 1.200 | 1.198 | 1.196 | 1.198 | 1.205 | V | model |
+| DC error sigma from mismatch | 2.82 | 2.83 | 2.92 | 2.78 | 2.82 | mV | model |
+| DC error, worst case (model_dc_band, at most 35) | 8.5 | 10.9 | 13.1 | 10.7 | 13.9 | mV | model |
+| droop, 5 to 20 mA | 90.8 | 80.6 | 101.9 | 81.4 | 97.1 | mV | model |
+| ripple, high range | 9.6 | 5.2 | 5.3 | 10.1 | 11.4 | mV pp | model |
+| output noise, estimate | 24 | 22 | 26 | 22 | 26 | uV rms | model, from .noise |
+| 1 ms random profile, lowest | 1.126 | 1.135 | 1.119 | 1.131 | 1.131 | V | model |
+| 1 ms random profile, highest | 1.248 | 1.242 | 1.245 | 1.242 | 1.251 | V | model |
+
+The model's ripple is set by one cycle of loop delay, which is not fitted to the
+transistors' limit cycle, so it reads 9.6 mV at tt where the ripple bench shows at most
+8.3 mV.
+
+## Supervisor
+
+A power-good supervisor is built as two blocks that are not yet wired into rail_top, so
+PG is not a port in this version. rail_ls brings CLK, UP and BOOST into the VOUT domain
+through hv inverters and holds a clock-presence detector (CKOK), which falls 146 to 661 ns
+after the clock stops at either level (ls bench, schematic, every corner and the low-supply
+crossing at 1.08 to 1.32 V on VOUT). rail_ctrl (rtl/rail_ctrl.sv, 51 cells of the kit's
+sg13g2 library) is held in reset while BOOST is high. PG rises after 64 decisions with no
+run of more than 8 equal decisions, and falls after 16 equal decisions in a row, or at
+once when CKOK falls.
+
+| figure | value | unit | source, run |
+|---|---|---|---|
+| PG after reset release | 63.7 | cycles | schematic (logic as transistors), supervisor bench, tt |
+| PG fall after the clock stops | 253 | ns | schematic, supervisor bench, tt |
+| CKOK fall after the clock stops, high or low | 146 to 661 | ns | schematic, ls bench, every corner |
+| rail_ls current, its own | 0.12 to 0.30 | uA | schematic, ls bench |
+| rail_ls and rail_ctrl, PG high | 11.7 | uA | schematic, supervisor bench, tt |
+| logic bench failures (ctrl_bench) | 0 | | RTL and gate level in Icarus, whole sign-off run |
+| unknown outputs after reset (ctrl_reset) | 0 | | RTL and gate level in Icarus, whole sign-off run |
+| routing violations (ctrl_route) | 0 | | kit's OpenROAD flow, whole sign-off run |
+| worst setup slack, slow corner, 5% derate (ctrl_setup) | 6.21 | ns | routed netlist, whole sign-off run |
+| worst hold slack, fast corner, 5% derate (ctrl_hold) | 0.10 | ns | routed netlist, whole sign-off run |
+
+The supervisor bench and the ls bench run outside CI (`make supervisor`). At ss_cold and
+ss_hot three of the ls bench's eighteen runs stopped with ngspice's "timestep too small",
+and their trip times come from an earlier version of the bench.
+
+What stops the supervisor from being wired in is listed in signoff/pending and in
+doc/failures.md. In a trial of the main bench, BOOST re-armed at the first load step and
+reset the logic, so PG fell. ngspice's time step failed with the detector at two slow
+corners and with the logic's transistors in the iq bench. The supervisor draws 11.7 uA
+against an 8 uA budget.
 
 ## Curves
 

@@ -213,3 +213,39 @@ packets land, so it changes the decision pattern, and the bench's difference of 
 then holds part of the limit cycle's own 100 MHz content. Fix: none in this version. M1
 stays at L 0.45 um, since 0.6 um costs headroom at ss_cold for 0.8 dB. The stretch row
 stays missed with its best figure.
+
+## Supervisor: PG falls at the first load step
+Run: main bench at tt with rail_ls and the logic under d_cosim in rail_top (a trial outside
+CI, not committed as wiring). Seen: PG rose at 5.29 us after EN and fell at 8.08 us, 80 ns
+after the first 5 to 20 mA step, and stayed low. Cause: the step pulls VG through M1's
+Cgs, the loop answers with a run of 9 UP decisions, and rail_seq sets BOOST after 8. BOOST
+holds the logic in reset (BSTB fell to 0 V at 8.08 us in a rerun that saved the logic's
+inputs, while CKOK stayed above 1.15 V), so PG falls and must qualify again. Not mended
+yet: the reset should come from EN alone once PG has risen, or BOOST should not re-arm on
+a load step. The supervisor stays out of rail_top, and the case is listed in
+signoff/pending.
+
+## Supervisor: ngspice stops with "timestep too small"
+Runs: ls bench at ss_cold (1.2 and 1.32 V) and ss_hot (1.2 V); iq bench at tt with the
+logic as transistors. Seen: the time step collapses a few ns after a clock edge, with the
+trouble reported on VOUT (ls) or VDD (iq), under KLU and under the Sparse solver. The
+detector's charging source was split from one long PMOS into four stacked 6.5 um devices,
+which cleared most corners but not these. With reltol 1e-4 the iq run passed the point
+where it had stopped, but was not run to its end. Not mended yet.
+
+## Supervisor: current over its budget
+Run: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors. Seen: rail_ls and
+rail_ctrl draw 11.7 uA with PG high and 26.3 uA while qualifying, against the 8 uA
+low-range budget. rail_ls itself draws 0.2 uA, and the charge into the logic's clock and
+data pins adds 2.2 uA. Three versions of the logic were tried. The first, all flip-flops
+on the free-running clock, was far over. The present one holds the last decision in a
+latch and counts qualification on a gated falling-edge clock, and measured 6.4 uA alone
+with ideal inputs. In the supervisor bench, driven by rail_ls, it draws more. Not mended
+yet.
+
+## Raw files: a truncated binary file read as whole
+Run: the raw reader's tests, with spicelib's RawRead. Seen: a binary file cut exactly at
+a point boundary passed, because spicelib reads traces only when they are asked for.
+Fix: the wrapper in model/rawfile.py reads every trace at once, checks the point count
+against the header and rejects values that are not finite. tests/test_rawfile.py keeps
+the case.
