@@ -4,10 +4,10 @@
 
 * Load the inputs as the gate-level netlist does
 * Pin capacitance from the kit's typical Liberty, summed over the cells on each input
-CPCK CKS VSS 13f
-CPUP UPS VSS 13f
-CPRS BSTB VSS 28f
-CPOK CKOK VSS 2.5f
+CPCK CKS VSS 13f   $ two flip-flop clocks, the latch gate and two clock gates
+CPUP UPS VSS 13f   $ an xor2 input and the latch's D, with margin
+CPRS BSTB VSS 28f  $ five RESET_B pins and an and2 input
+CPOK CKOK VSS 2.5f $ one and2 input
 
 * Sample the inputs at one threshold
 * A band between two thresholds would hand Icarus an unknown on every slow edge, which
@@ -22,7 +22,7 @@ ACT [DCK DUP DRS DOK] [DPG] ctrl_logic
 
 * Drive PG from VOUT through a kit buffer
 ADA [DPG] [PGI] ctrl_dac
-.model ctrl_dac dac_bridge out_low=0 out_high=1.08 t_rise=0.1n t_fall=0.1n
-XPG PG PGI VOUT VSS sg13g2_buf_1
-CWPGI PGI VSS 1f
+.model ctrl_dac dac_bridge out_low=0 out_high=1.08 t_rise=0.1n t_fall=0.1n $ high at the rail's lowest level
+XPG PG PGI VOUT VSS sg13g2_buf_1 $ smallest kit buffer, drives the SoC's PG input and 10 fF of wire
+CWPGI PGI VSS 1f                 $ bridge to buffer, one short wire
 .ends rail_ctrl_cosim

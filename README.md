@@ -33,9 +33,12 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 ## Results
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
-mismatch, over its samples. It comes from the last whole sign-off run (`make test` on a
-clean clone, both configurations), except dc_mean, explained below. The source column
-gives signoff's label. In the whole-circuit rows, which it labels schematic, the output array is simulated through its lumped extraction
+mismatch, over its samples. Every figure comes from one run: the last whole sign-off
+(`.ci/run`, which calls `make test`, on a clean clone of commit 3d617ba, both
+configurations). The bench behind each row is the first part of its figure's name in
+signoff/rail.toml and signoff/array.toml. The source column gives signoff's label. In the
+whole-circuit rows, which it labels schematic, the output array is simulated through its
+lumped extraction
 (layout/lump.py: M1 in four segments, strap resistances from the drawn metal, Magic's
 wiring capacitance) and every other block as schematic transistors with estimated wire
 loads. The array's own rows (track_dvgs) simulate Magic's full extraction.
