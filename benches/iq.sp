@@ -5,15 +5,33 @@ iq: quiescent current at typical, 1.8 V, 27 C, schematic transistors
 .include spice/rail_top.sp
 
 * The regulator with the array's schematic under its second name
-.subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE
-xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP rail_core
+.subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE PG
+xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array_sch
+xsup VOUT VSS CLK UPB BOOST PG rail_sup
 .ends rail_top_sch
-xdut VDD 0 VOUT VREF CLK EN RANGE rail_top_sch
+
+* PG is left without its load here: it holds still through the window, and the main
+* bench loads it.
+xdut VDD 0 VOUT VREF CLK EN RANGE PG rail_top_sch
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 ILOAD VOUT 0 {iload}
 .include benches/preset.inc
+
+* Start the supervisor's logic from reset
+* RG high holds it in reset at the operating point, and its switch clears RG in the first
+* nanosecond, so PG qualifies from a known state and is high from about 1.4 us.
+.ic v(xdut.xsup.xls.rg)=1.2
+
+* Tighten the tolerances
+* With the logic's standard cells in the circuit the time step stalls at a rising clock
+* edge ("timestep too small" on CLK) at the defaults and under most settings tried, as
+* doc/failures.md lists. These ran to the end, the high range with gmin 1e-13 as well.
+.option reltol=1e-4 abstol=1e-11 vntol=1e-7
+.if (range_hi > 0.5)
+.option gmin=1e-13
+.endif
 
 .control
 * Pick this corner's presets
@@ -23,12 +41,12 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.xcore.boost) v(vpre) i(vsup)
+save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.boost) v(vpre) i(vsup)
 save @r.xdut.xcore.rws[i] @r.xdut.xcore.rwc[i] @r.xdut.xcore.rwk[i] @r.xdut.xcore.rwp[i] @r.xdut.xcore.rwo[i]
-save @n.xdut.xarr.xm2.nsg13_hv_nmos[ids]
+save @n.xdut.xarr.xm2.nsg13_hv_nmos[ids] @r.xdut.xsup.rwl[i] v(pg)
 
-echo "iq: transient to 2 us"
-tran 1n 2u
+echo "iq: transient to 3 us"
+tran 1n 3u
 
 * Stop if the preset was lost
 * ngspice drops the .ic when the operating point fails, so the run is stopped instead of measured.
@@ -40,25 +58,29 @@ if abs(vg_start - vg_preset) gt 0.02
 end
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
+let boost_t0 = v(xdut.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 
 * Measure the supply current less the load, then each block's share
-meas tran isup avg i(vsup) from=1u to=2u
+meas tran isup avg i(vsup) from=2u to=3u
 let i_load = @iload[dc]
 let idd_quiescent_ua = 1e6*(-isup - i_load)
-meas tran i_seq avg @r.xdut.xcore.rws[i] from=1u to=2u
-meas tran i_cmp avg @r.xdut.xcore.rwc[i] from=1u to=2u
-meas tran i_clp avg @r.xdut.xcore.rwk[i] from=1u to=2u
-meas tran i_pmp avg @r.xdut.xcore.rwp[i] from=1u to=2u
-meas tran i_rep avg @n.xdut.xarr.xm2.nsg13_hv_nmos[ids] from=1u to=2u
+meas tran i_seq avg @r.xdut.xcore.rws[i] from=2u to=3u
+meas tran i_cmp avg @r.xdut.xcore.rwc[i] from=2u to=3u
+meas tran i_clp avg @r.xdut.xcore.rwk[i] from=2u to=3u
+meas tran i_pmp avg @r.xdut.xcore.rwp[i] from=2u to=3u
+meas tran i_rep avg @n.xdut.xarr.xm2.nsg13_hv_nmos[ids] from=2u to=3u
+meas tran i_sup avg @r.xdut.xsup.rwl[i] from=2u to=3u
 let iq_seq_ua = 1e6*i_seq
 let iq_cmp_ua = 1e6*i_cmp
 let iq_clamp_ua = 1e6*i_clp
 let iq_pump_ua = 1e6*i_pmp
 let iq_replica_ua = 1e6*i_rep
-let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua
-print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_r1_and_rest_ua
+let iq_supervisor_ua = 1e6*i_sup
+meas tran pg_min min v(pg) from=2u to=3u
+let pg_window_v = pg_min
+let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua - iq_supervisor_ua
+print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_supervisor_ua iq_r1_and_rest_ua pg_window_v
 .endc
 .end

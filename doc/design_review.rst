@@ -240,9 +240,10 @@ Each finding below was shown by a run at one corner on the first cut.
      - With the clock stopped VG droops about 1 mV/us and the rail leaves the DC band
        after 25-35 us, and nothing detects it.
      - medium
-     - Not fixed in this version: the supervisor's clock-presence detector will pull PG
-       low within 1 us of the clock stopping. The datasheet states the hazard.
-     - pending (the supervisor)
+     - The supervisor's clock-presence detector in rail_ls pulls PG low within 1 us of
+       the clock stopping (253 ns at tt, supervisor bench). The datasheet still states the
+       hazard, since PG is a flag and nothing restarts the clock.
+     - ls and supervisor benches (``make supervisor``, outside CI); ctrl_bench row
    * - F8
      - The whole sign-off took 54 minutes on 8 cores against the 30 minute aim, before
        the drawn array was added.
@@ -265,3 +266,64 @@ Each finding below was shown by a run at one corner on the first cut.
      - low
      - This table.
      - none
+
+Review of the supervisor
+------------------------
+
+Each finding below was shown by a run of the supervisor's blocks or of the whole circuit
+with them wired in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The specification holds the logic in reset while BOOST is high, and rail_seq
+       re-arms BOOST after 8 UP decisions in a row. A load step gives such a run (9 at
+       tt), so PG fell at the first step of the main bench and qualified again.
+     - high
+     - rail_ls passes BOOST to the logic's reset only once it has stayed high for 0.5 us
+       or more (a starved source into 60 fF, released at once when BOOST falls). A load
+       step's BOOST lasts at most 8 cycles before its run reaches 16, which drops PG by
+       the lost-regulation rule anyway; the start-up and EN-low boosts last microseconds.
+       The node's capacitor ties it to VOUT, so the logic comes up in reset with the rail.
+     - main_pg_hold row; ls bench (rstb_short_v, t_reset_ns), outside CI
+   * - S2
+     - The main bench's load steps began at 8.0 us, before PG had qualified at ss_cold
+       and ss_hot (8.6 us), so a hold check there would have passed without testing.
+     - medium
+     - The steps start at 9.0 us, and main.pg_drops also counts PG low at the first step.
+     - main_pg_rise and main_pg_hold rows
+   * - S3
+     - The logic's event bridges (adc_bridge) double the time points of any deck that
+       holds them, bridges alone or with the logic: the ripple bench at tt went from 1.5
+       to 3.5 CPU-minutes, and the main bench from about 7.6 to 16 a corner.
+     - medium
+     - The supervisor with its logic under d_cosim sits in rail_top, which the main bench
+       uses; the iq bench holds it as transistors. The benches that measure regulation
+       use rail_reg, the core and array with the supervisor's inputs as their gate
+       capacitance, since PG does not act on the rail and the supervisor's 10 uA is under
+       1% of the lightest load.
+     - CI log (CPU-minutes by bench)
+   * - S4
+     - With the kit's standard cells as transistors, ngspice stopped with "timestep too
+       small" near clock edges: the iq bench at the default tolerances, the ls bench at
+       four of six corners.
+     - medium
+     - The iq bench runs at reltol 1e-4, abstol 1e-11 and vntol 1e-7, with gmin 1e-13
+       in the high range, the only pair among the settings tried that ran both ranges; the
+       ls and supervisor benches at reltol 1e-4 with the Sparse solver. The iq bench's
+       run then takes about 27 CPU-minutes a range, and the settings may need a new
+       search when the circuit changes.
+     - iq_high and iq_low rows; ls bench, outside CI
+   * - S5
+     - rail_ls and rail_ctrl draw more than their budget of 8 uA in the low range.
+     - medium
+     - Not fixed (doc/failures.md): the logic's clock pins and its run counter take most
+       of it. Listed in signoff/pending with its best figure.
+     - iq bench (iq_supervisor_ua)

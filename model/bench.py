@@ -131,6 +131,19 @@ def packets(wave):
     return regulator.Pump(up=up, down=down)
 
 
+def write_envelope(path, t, v, start, stop, bins=1000):
+    """Write VOUT's lowest and highest value in each of `bins` equal spans, for the datasheet's plot."""
+    t, v = np.asarray(t), np.asarray(v)
+    edges = np.linspace(start, stop, bins + 1)
+    index = np.minimum(np.searchsorted(t, edges), len(v) - 1)
+    with open(path, "w") as handle:
+        handle.write("# Written by model/bench.py: VOUT envelope of the random profile\n")
+        handle.write("t_us,vmin_v,vmax_v\n")
+        for k in range(bins):
+            part = v[index[k]:max(index[k + 1], index[k] + 1)]
+            handle.write(f"{edges[k] * 1e6:.3f},{part.min():.6f},{part.max():.6f}\n")
+
+
 def main():
     # Read the corner and the circuit
     try:
@@ -246,6 +259,7 @@ def main():
     t_profile, _, v_profile = loop.run(times, levels, vg0, PROFILE_TIME)
     profile_min, _ = measure.minimum(t_profile, v_profile, 1e-6, PROFILE_TIME)
     profile_max, _ = measure.maximum(t_profile, v_profile, 1e-6, PROFILE_TIME)
+    write_envelope(folder / "profile.csv", t_profile, v_profile, 1e-6, PROFILE_TIME)
 
     # Measure the transistors' step
     say("step: waiting for the whole circuit")

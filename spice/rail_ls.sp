@@ -1,6 +1,6 @@
-* Supervisor level shifters and clock detector
+* Supervisor level shifters, clock detector and reset filter
 
-.subckt rail_ls VOUT VSS CLK UPB BOOST CKS UPS BSTB CKOK
+.subckt rail_ls VOUT VSS CLK UPB BOOST CKS UPS RSTB CKOK
 
 * Shift the clock into the VOUT domain
 XKN CKS CLK VSS VSS sg13_hv_nmos w=1u l=0.45u      $ CKS falls 0.15 ns after CLK rises
@@ -9,8 +9,22 @@ XKP CKS CLK VOUT VOUT sg13_hv_pmos w=2u l=0.4u     $ rises 1.3 ns after CLK fall
 * Shift UP and BOOST
 XUN UPS UPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u    $ one logic input and its wire
 XUP UPS UPB VOUT VOUT sg13_hv_pmos w=1u l=0.4u
-XBN BSTB BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ static reset line, speed does not matter
+XBN BSTB BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ drives two gates only
 XBP BSTB BOOST VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+
+* Hold the logic in reset once BOOST has stayed high for 0.5 us or more
+* A load step re-arms BOOST for at most 8 cycles (160 ns) before its run of UP decisions
+* would reach 16 and drop PG anyway, so it does not reset the logic. RG rises through a
+* starved source and falls at once, so the reset ends with BOOST. CRG ties RG to VOUT, so
+* RG comes up with VOUT and the logic starts in reset.
+XRA1 RA1 BSTB VOUT VOUT sg13_hv_pmos w=0.3u l=6.5u   $ switch and first of four: 28 to 94 nA over corners
+XRA2 RA2 VSS RA1 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XRA3 RA3 VSS RA2 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XRA4 RG VSS RA3 VOUT sg13_hv_pmos w=0.3u l=6.5u
+XRN RG BSTB VSS VSS sg13_hv_nmos w=0.3u l=0.45u      $ clears RG within a nanosecond
+XCRG RG VOUT cap_cmim w=6.3u l=6.3u                  $ 60 fF: trip 0.54 us (ff_hot, 1.32 V) to 2.1 us (ss_cold, 1.08 V)
+XTN RSTB RG VSS VSS sg13_hv_nmos w=0.3u l=1u         $ long, against crossing current on RG's slow rise
+XTP RSTB RG VOUT VOUT sg13_hv_pmos w=0.6u l=1u       $ releases six RESET_B pins (28 fF) in about 2 ns
 
 * Charge the detector nodes from VOUT
 * Each source is four stacked PMOS with their gates at VSS, in saturation up to the trip
@@ -47,4 +61,7 @@ CWDA DA VSS 1f
 CWDB DB VSS 1f
 CWCN CKN VSS 1f
 CWCI CKI VSS 1f
+CWBS BSTB VSS 1f
+CWRA RA3 VSS 0.5f
+CWRG RG VSS 1f
 .ends rail_ls

@@ -3,7 +3,7 @@
 * Every block but the output array
 * The quiescent-current bench pairs rail_core with the array's schematic under a second
 * cell name, so that its row keeps schematic transistors once the array is drawn.
-.subckt rail_core VDD VSS VOUT VREF CLK EN RANGE VG VREP
+.subckt rail_core VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST
 
 * Feed each block's supply
 * Each feed is 0.5 ohm of Metal3 and TopMetal1; the iq bench reads a block's current in it.
@@ -34,8 +34,46 @@ CWS3 SEG3 VSS 25f
 CWB BOOST VSS 25f
 .ends rail_core
 
-* Core and output array
-.subckt rail_top VDD VSS VOUT VREF CLK EN RANGE
-xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP rail_core
+* Core, output array and supervisor
+.subckt rail_top VDD VSS VOUT VREF CLK EN RANGE PG
+xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array
+xsup VOUT VSS CLK UPB BOOST PG rail_sup_cosim
 .ends rail_top
+
+* Core and output array, with the supervisor's inputs as their gate capacitance
+* The benches that measure regulation use this view: the supervisor's event bridges
+* double their time points, and it takes 9 uA from VOUT, under 1% of the lightest load.
+.subckt rail_reg VDD VSS VOUT VREF CLK EN RANGE
+xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
+xarr VDD VG VOUT VREP VSS rail_array
+CSCLK CLK VSS 8f    $ rail_ls: clock inverter and detector switch
+CSUPB UPB VSS 3f    $ rail_ls: UP inverter
+CSBST BOOST VSS 3f  $ rail_ls: BOOST inverter
+.ends rail_reg
+
+* Supervisor, logic as its gate-level netlist under d_cosim
+* The quiescent-current bench holds the same wiring with the logic as transistors.
+* The logic's wrapper is included here, not listed as a cell, so that its path to the
+* compiled netlist is resolved from the project's root.
+.include spice/rail_ctrl_cosim.sp
+.subckt rail_sup_cosim VOUT VSS CLK UPB BOOST PG
+RWL VOUT VSUP 0.5
+xls VSUP VSS CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl_cosim
+CWCKS CKS VSS 10f
+CWUPS UPS VSS 10f
+CWRSTB RSTB VSS 10f
+CWCKOK CKOK VSS 5f
+.ends rail_sup_cosim
+
+* Supervisor, logic as transistors
+.subckt rail_sup VOUT VSS CLK UPB BOOST PG
+RWL VOUT VSUP 0.5
+xls VSUP VSS CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl
+CWCKS CKS VSS 10f
+CWUPS UPS VSS 10f
+CWRSTB RSTB VSS 10f
+CWCKOK CKOK VSS 5f
+.ends rail_sup

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-PORTS = {"clk": "CKS", "up": "UPS", "rst_n": "BSTB", "clk_ok": "CKOK", "pg": "PG"}
+PORTS = {"clk": "CKS", "up": "UPS", "rst_n": "RSTB", "clk_ok": "CKOK", "pg": "PG"}
 SUPPLIES = {"VDD": "VOUT", "VSS": "VSS"}
 TIES = {"0": "sg13g2_tielo", "1": "sg13g2_tiehi"}
 
@@ -192,7 +192,7 @@ def main():
     with open(args.spice, "w") as handle:
         handle.write("* Supervisor logic, transistor view\n")
         handle.write(f"* Written by tools/ctrl_spice.py from {args.netlist} and {args.kit}\n\n")
-        handle.write(".subckt rail_ctrl VOUT VSS CKS UPS BSTB CKOK PG\n")
+        handle.write(".subckt rail_ctrl VOUT VSS CKS UPS RSTB CKOK PG\n")
         handle.write("\n".join(lines) + "\n\n")
         handle.write("\n".join(wires) + "\n")
         handle.write(".ends rail_ctrl\n")

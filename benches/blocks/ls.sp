@@ -2,10 +2,10 @@ ls: supervisor level shifters and clock detector
 .param vout0=1.2
 .param tr=200p
 
-* Use the Sparse solver
-* With KLU the time step stalled shortly after a clock edge at random corners, with
-* trouble reported on VOUT.
-.option sparse
+* Use the Sparse solver and a tighter relative tolerance
+* With KLU, or at the default tolerance, the time step stalled shortly after a clock edge
+* at random corners, with trouble reported on VOUT, once the kit's cells were loads.
+.option sparse reltol=1e-4
 
 * Supplies
 * The next stages have their own VOUT feed, so that i_vout_ua is the block's own current,
@@ -18,12 +18,11 @@ Cout VOUT 0 100p
 Vloads VOUTL 0 {vout0}
 
 * Clock through 50 Ohm with 100 ps edges
-* CLK is the running pulse gated by two windows. It stops high at 2.005 us, restarts at
-* 3.515 us and stops low at 4.515 us. Each window changes while the pulse holds still.
-Vrun RUN 0 PULSE(0 1 5n 100p 100p 9.9n 20n)
-Vwin WIN 0 PWL(0 1 2.008u 1 2.0081u 0 3.508u 0 3.5081u 1 4.52u 1 4.5201u 0)
-Vhold HOLD 0 PWL(0 0 2.008u 0 2.0081u 1 3.508u 1 3.5081u 0)
-Bclk CLKS 0 V = {vdd}*(v(RUN)*v(WIN) + v(HOLD))
+* Three sources in series: 100 pulses, a level that holds CLK high from 2.005 us to
+* 3.515 us, then 50 more pulses, the last falling at 4.515 us.
+VCKA CLKS CK1 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n 100)
+VCKH CK1 CK2 PWL(0 0 2.005u 0 {2.005u+100p} {vdd} 3.515u {vdd} {3.515u+100p} 0)
+VCKB CK2 0 PULSE(0 {vdd} 3.525u 100p 100p 9.9n 20n 50)
 Rclk CLKS CLK 50
 
 * Load CLK with rail_seq's input stage and the pad wire
@@ -44,12 +43,14 @@ Vup UPBS 0 PWL(0 0
 + 1808n 0 {1808n+tr} {vdd} 1848n {vdd} {1848n+tr} 0 1868n 0 {1868n+tr} {vdd} 1928n {vdd} {1928n+tr} 0)
 Rup UPBS UPB 1k
 
-* BOOST high until 0.5 us, as after enable
-Vbst BSTS 0 PWL(0 {vdd} 500n {vdd} {500n+tr} 0)
+* BOOST high until 0.5 us, as after enable; for 180 ns from 2.6 us, as after a load step;
+* and from 4.0 us to the end, as with EN low
+Vbst BSTS 0 PWL(0 {vdd} 500n {vdd} {500n+tr} 0 2.6u 0 {2.6u+tr} {vdd} 2.78u {vdd} {2.78u+tr} 0
++ 4.0u 0 {4.0u+tr} {vdd})
 Rbst BSTS BOOST 1k
 CWBST BOOST 0 25f
 
-xdut VOUT 0 CLK UPB BOOST CKS UPS BSTB CKOK rail_ls
+xdut VOUT 0 CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
 
 * Wire from rail_cmp and the clamp's inputs on UPB, as in the core
 CWUPB UPB 0 25f
@@ -58,24 +59,24 @@ CWUPB UPB 0 25f
 * CKS and UPS reach them through 0 V sources, which read the charge that they take.
 Vmcks CKS CKSL 0
 Vmups UPS UPSL 0
-xf1 q1 CKSL UPSL BSTB VOUTL 0 sg13g2_dfrbpq_1
-xf2 q2 CKSL q1 BSTB VOUTL 0 sg13g2_dfrbpq_1
-xf3 q3 CKSL q2 BSTB VOUTL 0 sg13g2_dfrbpq_1
-xf4 q4 0 q3 BSTB VOUTL 0 sg13g2_dfrbpq_1
-xf5 q5 0 q4 BSTB VOUTL 0 sg13g2_dfrbpq_1
+xf1 q1 CKSL UPSL RSTB VOUTL 0 sg13g2_dfrbpq_1
+xf2 q2 CKSL q1 RSTB VOUTL 0 sg13g2_dfrbpq_1
+xf3 q3 CKSL q2 RSTB VOUTL 0 sg13g2_dfrbpq_1
+xf4 q4 0 q3 RSTB VOUTL 0 sg13g2_dfrbpq_1
+xf5 q5 0 q4 RSTB VOUTL 0 sg13g2_dfrbpq_1
 xg1 gclk CKSL VOUTL VOUTL 0 sg13g2_lgcp_1
 xx1 x1 UPSL q1 VOUTL 0 sg13g2_xor2_1
 xx2 x2 UPSL q1 VOUTL 0 sg13g2_xnor2_1
-xa1 a1 BSTB CKOK VOUTL 0 sg13g2_and2_1
+xa1 a1 RSTB CKOK VOUTL 0 sg13g2_and2_1
 CWCKS CKSL 0 10f
 CWUPS UPSL 0 10f
-CWBSTB BSTB 0 10f
+CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
 
 .control
-save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(BSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
-echo "ls: transient to 6 us, clock stopped high at 2 us and low at 4.5 us"
-tran 20p 6u 0 0.5n
+save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(RSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
+echo "ls: transient to 6.5 us, clock stopped high at 2 us and low at 4.5 us"
+tran 20p 6.5u 0 0.5n
 
 meas tran vdd_v find v(CLK) at=9n
 meas tran vout_v avg v(VOUT) from=1u to=2u
@@ -110,8 +111,14 @@ meas tran tupb when v(UPB)=vh rise=1 from=1u
 meas tran tups when v(UPS)=vo fall=1 from=1u
 let delay_ups_ns = (tups - tupb)*1e9
 meas tran tbst when v(BOOST)=vh fall=1
-meas tran tbstb when v(BSTB)=vo rise=1
-let delay_bstb_ns = (tbstb - tbst)*1e9
+meas tran trstb when v(RSTB)=vo rise=1
+let delay_rstb_ns = (trstb - tbst)*1e9
+
+* Check that a short BOOST leaves the reset off, and time the reset under a long one
+meas tran rstb_min_short min v(RSTB) from=2.6u to=3.0u
+let rstb_short_v = rstb_min_short
+meas tran trst when v(RSTB)=vo fall=1 from=4.0u
+let t_reset_ns = (trst - 4.0u)*1e9
 
 * Measure the VOUT current while the clock runs
 meas tran iv avg i(Vouts) from=1u to=2u
@@ -130,7 +137,9 @@ echo "t_ckok_recover_ns = $&t_ckok_recover_ns"
 echo "delay_cks_ns = $&delay_cks_ns"
 echo "delay_cks_fall_ns = $&delay_cks_fall_ns"
 echo "delay_ups_ns = $&delay_ups_ns"
-echo "delay_bstb_ns = $&delay_bstb_ns"
+echo "delay_rstb_ns = $&delay_rstb_ns"
+echo "rstb_short_v = $&rstb_short_v"
+echo "t_reset_ns = $&t_reset_ns"
 echo "i_vout_ua = $&i_vout_ua"
 echo "i_load_ua = $&i_load_ua"
 echo "i_vout_own_ua = $&i_vout_own_ua"

@@ -3,10 +3,10 @@ supervisor: level shifters with the logic's transistor and event-driven views
 .param tr=200p
 .include spice/rail_ctrl_cosim.sp
 
-* Use the Sparse solver
-* With KLU the time step stalled shortly after a clock edge at random corners, with
-* trouble reported on VOUT.
-.option sparse
+* Use the Sparse solver and a tighter relative tolerance
+* With KLU, or at the default tolerance, the time step stalled shortly after a clock edge
+* at random corners, with trouble reported on VOUT, once the kit's cells were loads.
+.option sparse reltol=1e-4
 
 * Supplies
 * Each copy of rail_ls and its logic has its own VOUT feed, so that i_supervisor_ua
@@ -20,10 +20,9 @@ Rcos VCOSS VCOS 10
 Ccos VCOS 0 100p
 
 * Clock through 50 Ohm with 100 ps edges, stopped high at 3.405 us
-Vrun RUN 0 PULSE(0 1 5n 100p 100p 9.9n 20n)
-Vwin WIN 0 PWL(0 1 3.408u 1 3.4081u 0)
-Vhold HOLD 0 PWL(0 0 3.408u 0 3.4081u 1)
-Bclk CLKS 0 V = {vdd}*(v(RUN)*v(WIN) + v(HOLD))
+* Two sources in series: 170 pulses, then a level that holds CLK high.
+VCKA CLKS CK1 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n 170)
+VCKH CK1 0 PWL(0 0 3.405u 0 {3.405u+100p} {vdd})
 Rclk CLKS CLK 50
 
 * Load CLK with rail_seq's input stage and the pad wire
@@ -34,13 +33,13 @@ CWCLK CLK 0 30f
 
 * Decisions 3 ns after each clock rise
 * Stream A (runs of 2 and 3) qualifies PG up to 2.2 us. Stream B (runs of 1, 2 and 3)
-* follows up to the clock stop, and both are low at each change-over.
-Vpa PA 0 PWL(0 0 8n 0 {8n+tr} 1 48n 1 {48n+tr} 0 100n 0) r=0
-Vpb PB 0 PWL(0 0 8n 0 {8n+tr} 1 28n 1 {28n+tr} 0 68n 0 {68n+tr} 1 128n 1 {128n+tr} 0
-+ 148n 0 {148n+tr} 1 188n 1 {188n+tr} 0 240n 0) r=0
-Vsa SELA 0 PWL(0 1 2.2u 1 2.2001u 0)
-Vsb SELB 0 PWL(0 0 2.2u 0 2.2001u 1 3.4u 1 3.4001u 0)
-Bup UPBS 0 V = {vdd}*(1 - v(PA)*v(SELA) - v(PB)*v(SELB))
+* follows up to the clock stop, and both are low at each change-over. UPB is VDD less
+* the UP pulses of both streams, which are sources in series.
+VUPH UPBS U1 {vdd}
+VPA U1 U2 PULSE(0 {-vdd} 8n {tr} {tr} {40n-tr} 100n 22)
+VPB1 U2 U3 PULSE(0 {-vdd} {2.2u+8n} {tr} {tr} {20n-tr} 240n 5)
+VPB2 U3 U4 PULSE(0 {-vdd} {2.2u+68n} {tr} {tr} {60n-tr} 240n 5)
+VPB3 U4 0 PULSE(0 {-vdd} {2.2u+148n} {tr} {tr} {40n-tr} 240n 5)
 Rup UPBS UPB 1k
 
 * BOOST holds the logic in reset until 0.3 us
@@ -50,25 +49,25 @@ CWBST BOOST 0 25f
 CWUPB UPB 0 25f
 
 * Transistor view
-xls VOUT 0 CLK UPB BOOST CKS UPS BSTB CKOK rail_ls
-xctl VOUT 0 CKS UPS BSTB CKOK PG rail_ctrl
+xls VOUT 0 CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xctl VOUT 0 CKS UPS RSTB CKOK PG rail_ctrl
 CWCKS CKS 0 10f
 CWUPS UPS 0 10f
-CWBSTB BSTB 0 10f
+CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
 CLPG PG 0 50f
 
 * Event-driven view
-xlsc VCOS 0 CLK UPB BOOST CKSC UPSC BSTBC CKOKC rail_ls
-xctc VCOS 0 CKSC UPSC BSTBC CKOKC PGC rail_ctrl_cosim
+xlsc VCOS 0 CLK UPB BOOST CKSC UPSC RSTBC CKOKC rail_ls
+xctc VCOS 0 CKSC UPSC RSTBC CKOKC PGC rail_ctrl_cosim
 CWCKSC CKSC 0 10f
 CWUPSC UPSC 0 10f
-CWBSTBC BSTBC 0 10f
+CWRSTBC RSTBC 0 10f
 CWCKOKC CKOKC 0 5f
 CLPGC PGC 0 50f
 
 .control
-save v(CLK) v(UPB) v(BOOST) v(CKS) v(UPS) v(BSTB) v(CKOK) v(PG) v(PGC) v(CKOKC) v(VOUT) i(Vouts) i(Vcos)
+save v(CLK) v(UPB) v(BOOST) v(CKS) v(UPS) v(RSTB) v(CKOK) v(PG) v(PGC) v(CKOKC) v(VOUT) i(Vouts) i(Vcos)
 echo "supervisor: transient to 4.6 us, clock stopped high at 3.405 us"
 tran 20p 4.6u 0 0.5n
 
@@ -78,7 +77,7 @@ let vh = vdd_v/2
 let vo = vout_v/2
 
 * Count the cycles from the reset's release to PG
-meas tran t_release when v(BSTB)=vo rise=1
+meas tran t_release when v(RSTB)=vo rise=1
 meas tran t_pg when v(PG)=vo rise=1
 meas tran t_pgc when v(PGC)=vo rise=1
 let pg_cycles = (t_pg - t_release)/20n

@@ -153,6 +153,13 @@ module ctrl_tb;
     expect_pg(1'b1, "pg after a run of 15");
     lock(20);
 
+    $display("ctrl_tb: load step, 12 UP decisions with BOOST re-armed for 4");
+    // rail_ls passes BOOST to rst_n only after 0.4 us, so the logic sees the run alone.
+    run_of(1'b1, 12);
+    lock_level = 1'b1;
+    expect_pg(1'b1, "pg after a load step");
+    lock(20);
+
     $display("ctrl_tb: run of 16 with PG high");
     run_of(!lock_level, 15);
     lock_level = !lock_level;

@@ -28,6 +28,9 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
                   │  level from VG taps       rppd load     │  R1 rppd VOUT-VSS
                   └─P1/P2,SEG─►[rail_pump] VIN ─► ~2·VIN ─► VG  VG pull-down (EN low)
  VREF 1.000 V ─────────────────► rail_cmp
+
+ CLK, UPB, BOOST ─► [rail_ls] on VOUT: level shifters, clock detector, BOOST filter
+                        └─► [rail_ctrl] sg13g2 cells on VOUT ─► PG
 ```
 
 ## Results
@@ -112,8 +115,8 @@ it in dc (73), startup (45) and main (36). Every row of the table is met but the
 - The stretch row psrr_100mhz reaches 18.4 dB against 20 dB. It is printed and gates
   nothing.
 
-The power-good supervisor is built and tested as blocks (rail_ls, rail_ctrl), but it is
-not wired into rail_top yet, so PG is not a port. The pending list says why.
+The power-good supervisor (rail_ls, rail_ctrl) is wired into rail_top, and PG is a port.
+It draws more than its 8 uA budget in the low range, which stands on the pending list.
 
 ## Commands
 
@@ -144,11 +147,12 @@ build/extracted/. Neither is committed.
 | CLK | in | 0/VDD, 50 MHz | benches drive it through 50 Ohm with 100 ps edges |
 | EN | in | 0/VDD | high runs the regulator; low pulls VG to VSS |
 | RANGE | in | 0/VDD | high selects 5-20 mA, low 1.25-5 mA |
+| PG | out | 0/VOUT | power good, from a kit buffer on VOUT; benches load it with a buffer input and 10 fF |
 
 After a RANGE change the load must stay at 5 mA, the load both ranges share, for
-t_range = 1.0 us before it moves to the new range's other end. The power-good output PG
-is not a port yet. Its supervisor (rail_ls and rail_ctrl) is built and tested as blocks,
-but is not wired into rail_top (see signoff/pending).
+t_range = 1.0 us before it moves to the new range's other end. PG rises after start-up once the loop
+regulates and falls when it loses regulation or the clock stops (doc/datasheet.md,
+Supervisor).
 
 ## Absolute maximum conditions
 
@@ -156,7 +160,8 @@ These are not protected in this version:
 
 - a short on VOUT, since the replica does not see it and M1 would carry amps;
 - VREF far above 1.000 V, which drives VOUT towards VDD;
-- CLK stopped for more than about 25 us, after which VG has drooped out of the DC band.
+- CLK stopped for more than about 25 us, after which VG has drooped out of the DC band;
+  PG falls within 1 us of the stop, but nothing restarts the clock.
 
 ## Files
 

@@ -35,6 +35,18 @@ BOOST is set while EN is low and after eight UP decisions in a row, and a DOWN d
 clears it. Start-up therefore runs on all eight pump units until the rail first reaches
 its target.
 
+## Ports
+
+| port | kind | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V, 0 | VSS is the substrate |
+| VOUT | out | 1.2 V | the rail, 5-20 mA (RANGE high) or 1.25-5 mA (RANGE low), no decoupling |
+| VREF | in | 1.000 V | source impedance 0 to 10 kOhm |
+| CLK | in | 0/VDD, 50 MHz | benches drive it through 50 Ohm with 100 ps edges |
+| EN | in | 0/VDD | high runs the regulator; low pulls VG to VSS |
+| RANGE | in | 0/VDD | high selects 5-20 mA, low 1.25-5 mA |
+| PG | out | 0/VOUT | power good, from a kit buffer on VOUT; benches load it with a buffer input and 10 fF |
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -56,7 +68,7 @@ them:
 - a short on VOUT, which the replica does not see, so M1 would carry amps;
 - VREF far above 1.000 V, which drives VOUT towards VDD;
 - a stopped clock, since VG then droops by about 1 mV/us and the rail leaves the DC band
-  after 25 to 35 us with nothing to flag it.
+  after 25 to 35 us; PG falls within 1 us of the stop, but nothing restarts the clock.
 
 ## Main figures
 
@@ -99,8 +111,8 @@ The last row holds R1 and leakage.
 | R1 and the rest | 40.5 | 10.3 |
 | total (iq_high, iq_low) | 244.9 | 129.7 |
 
-The total leaves 20 uA of the 150 uA low-range limit for the supervisor, which is built as
-blocks but not yet wired in (see Supervisor below).
+The supervisor (rail_ls and rail_ctrl as transistors) draws from VOUT and so from VDD; its
+share is the current in its VOUT feed.
 
 ## Model
 
@@ -147,37 +159,45 @@ transistors' limit cycle, so it reads 9.6 mV at tt where the ripple bench shows 
 
 ## Supervisor
 
-A power-good supervisor is built as two blocks that are not yet wired into rail_top, so
-PG is not a port in this version. rail_ls brings CLK, UP and BOOST into the VOUT domain
-through hv inverters and holds a clock-presence detector (CKOK), which falls 146 to 661 ns
-after the clock stops at either level (ls bench, schematic, every corner and the low-supply
-crossing at 1.08 to 1.32 V on VOUT). rail_ctrl (rtl/rail_ctrl.sv, 51 cells of the kit's
-sg13g2 library) is held in reset while BOOST is high. PG rises after 64 decisions with no
-run of more than 8 equal decisions, and falls after 16 equal decisions in a row, or at
-once when CKOK falls.
+PG is high while the loop regulates. rail_ls brings CLK, UP and BOOST into the VOUT
+domain through hv inverters, holds a clock-presence detector (CKOK) and passes BOOST to
+the logic's reset only once BOOST has stayed high for 0.5 us or more, so a boost that a
+load step re-arms does not reset it. rail_ctrl (rtl/rail_ctrl.sv, 51 cells of the kit's
+sg13g2 library, powered from VOUT) rises PG after 64 decisions with no run of more than 8
+equal decisions, and drops it after 16 equal decisions in a row (lost regulation: supply
+too low, or VG at its limit), or at once when CKOK falls. With EN low the comparator
+forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 
-| figure | value | unit | source, run |
-|---|---|---|---|
-| PG after reset release | 63.7 | cycles | schematic (logic as transistors), supervisor bench, tt |
-| PG fall after the clock stops | 253 | ns | schematic, supervisor bench, tt |
-| CKOK fall after the clock stops, high or low | 146 to 661 | ns | schematic, ls bench, every corner |
-| rail_ls current, its own | 0.12 to 0.30 | uA | schematic, ls bench |
-| rail_ls and rail_ctrl, PG high | 11.7 | uA | schematic, supervisor bench, tt |
-| logic bench failures (ctrl_bench) | 0 | | RTL and gate level in Icarus, whole sign-off run |
-| unknown outputs after reset (ctrl_reset) | 0 | | RTL and gate level in Icarus, whole sign-off run |
-| routing violations (ctrl_route) | 0 | | kit's OpenROAD flow, whole sign-off run |
-| worst setup slack, slow corner, 5% derate (ctrl_setup) | 6.21 | ns | routed netlist, whole sign-off run |
-| worst hold slack, fast corner, 5% derate (ctrl_hold) | 0.10 | ns | routed netlist, whole sign-off run |
+| figure | min | typ (tt) | max | unit | source, run |
+|---|---|---|---|---|---|
+| PG rise after EN, high range, 240 ohm and steps | 4.13 | 5.31 | 8.65 | us | schematic, logic under d_cosim, main bench at every corner |
+| PG falls during the main bench's load steps | | 0 | 0 | times | schematic, logic under d_cosim, main bench at every corner |
+| PG after reset release | | 63.2 | | cycles | schematic, logic as transistors, supervisor bench, tt |
+| PG fall after the clock stops | | 253 | | ns | schematic, logic as transistors, supervisor bench, tt |
+| CKOK fall after the clock stops, high or low | 146 | 252 | 661 | ns | schematic, ls bench, every corner at VOUT 1.2 V, and at 1.08 V (ss) and 1.32 V (ff) |
+| logic reset after BOOST rises | 542 | 881 | 2080 | ns | schematic, ls bench, as above |
+| reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | 1.198 | | V | schematic, ls bench, as above (VOUT 1.08 to 1.32 V) |
+| rail_ls current, its own | 0.17 | 0.25 | 0.34 | uA | schematic, ls bench, as above |
+| rail_ls and rail_ctrl, PG high, low range | | 9.8 | | uA | schematic, logic as transistors, iq bench |
+| rail_ls and rail_ctrl, PG high, high range | | 9.7 | | uA | schematic, logic as transistors, iq bench |
+| logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
+| unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
+| routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
+| worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
+| worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
 
-The supervisor bench and the ls bench run outside CI (`make supervisor`). At ss_cold and
-ss_hot three of the ls bench's eighteen runs stopped with ngspice's "timestep too small",
-and their trip times come from an earlier version of the bench.
+The main bench's PG figures come from the last whole sign-off run. The ls and supervisor
+bench figures come from `make supervisor` runs outside CI (signoff sim of
+benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
+bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
+startup and the model's step) hold the core and array with the supervisor's inputs as
+their gate capacitance (rail_reg), since the logic's event bridges double their run time;
+the main bench holds the supervisor with its logic, and the iq bench holds it as
+transistors.
 
-What stops the supervisor from being wired in is listed in signoff/pending and in
-doc/failures.md. In a trial of the main bench, BOOST re-armed at the first load step and
-reset the logic, so PG fell. ngspice's time step failed with the detector at two slow
-corners and with the logic's transistors in the iq bench. The supervisor draws 11.7 uA
-against an 8 uA budget.
+The supervisor draws 9.8 uA in the low range against its 8 uA budget, which is on the
+pending list: the logic's clock pins and the run counter, which must see every decision,
+take most of it.
 
 ## Curves
 
@@ -186,6 +206,12 @@ The plots below were drawn by `make plots` from the last whole sign-off run, at 
 - Start-up from EN in the high range (startup bench). VG rises under BOOST until the
   first DOWN decision, then the loop enters its limit cycle.
   ![start-up](plots/startup_tt.png)
+- Start-up with PG, then four load steps of 5 to 20 mA (main bench). PG rises 64 cycles
+  after the first DOWN decision and stays high through the steps.
+  ![start-up with PG](plots/startup_pg_tt.png)
+- The model's 1 ms random profile of high-range steps against the window (model bench,
+  parameters fitted at tt).
+  ![model profile](plots/model_profile_tt.png)
 - The limit cycle at the low range's floor, 1.25 mA (ripple bench).
   ![ripple](plots/ripple_low_tt.png)
 - High-range load steps 5 to 20 to 5 mA with 200 ps edges (step bench).

@@ -219,29 +219,53 @@ Run: main bench at tt with rail_ls and the logic under d_cosim in rail_top (a tr
 CI, not committed as wiring). Seen: PG rose at 5.29 us after EN and fell at 8.08 us, 80 ns
 after the first 5 to 20 mA step, and stayed low. Cause: the step pulls VG through M1's
 Cgs, the loop answers with a run of 9 UP decisions, and rail_seq sets BOOST after 8. BOOST
-holds the logic in reset (BSTB fell to 0 V at 8.08 us in a rerun that saved the logic's
-inputs, while CKOK stayed above 1.15 V), so PG falls and must qualify again. Not mended
-yet: the reset should come from EN alone once PG has risen, or BOOST should not re-arm on
-a load step. The supervisor stays out of rail_top, and the case is listed in
-signoff/pending.
+holds the logic in reset (its reset line fell to 0 V at 8.08 us in a rerun that saved the logic's
+inputs, while CKOK stayed above 1.15 V), so PG falls and must qualify again. Fix: rail_ls
+holds the logic in reset only once BOOST has stayed high for 0.5 us or more (0.88 us at
+tt, ls bench), through a starved source into 60 fF. A load step's BOOST lasts at most 8
+cycles before its run of UP decisions reaches 16, which drops PG by the lost-regulation
+rule anyway. The capacitor ties the node to VOUT, so the logic comes up in reset with the
+rail. Main bench at tt with the fix: PG rose at 5.31 us and stayed high through the four
+steps.
 
 ## Supervisor: ngspice stops with "timestep too small"
-Runs: ls bench at ss_cold (1.2 and 1.32 V) and ss_hot (1.2 V); iq bench at tt with the
-logic as transistors. Seen: the time step collapses a few ns after a clock edge, with the
-trouble reported on VOUT (ls) or VDD (iq), under KLU and under the Sparse solver. The
-detector's charging source was split from one long PMOS into four stacked 6.5 um devices,
-which cleared most corners but not these. With reltol 1e-4 the iq run passed the point
-where it had stopped, but was not run to its end. Not mended yet.
+Runs: ls bench at every corner; iq and supervisor benches at tt with the logic as
+transistors. Seen: the time step collapses a few ns after a clock edge, with the trouble
+reported on VOUT, VDD or CLK, under KLU and under the Sparse solver: the ls bench stopped at
+four of six corners, the iq bench at 1.97 us. Without the kit's standard cells as loads,
+the ls bench ran at every tested corner in seconds, so the cells' fast internal edges are
+the trigger. In the iq bench every stop came at a rising edge of CLK, and which edge
+moved with every setting. Tried at tt with reltol 1e-4, abstol 1e-11 and vntol 1e-7 as a
+base: alone, the low range ran to the end and the high range stopped at 2.65 us; with
+maxord 2, the Sparse solver or reltol 5e-5, runs stopped; with rshunt 1e12 the low range
+ran and the high range stopped at 0.23 us, with itl4 100 as well; with gmin 1e-13 the high range ran
+and the low range stopped at 1.97 us; trapezoidal integration stopped at once. Without
+rshunt the ls bench still stopped at ss_cold. Fix: the iq bench uses the base settings,
+with gmin 1e-13 in the high range only, the pair that ran both ranges to the end (27
+CPU-minutes each); the ls and supervisor benches run at reltol 1e-4 with the Sparse
+solver, which ran the ls bench at every corner. The settings were found by trial and
+hold only for this netlist: a change to the circuit can move the stop again.
 
 ## Supervisor: current over its budget
-Run: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors. Seen: rail_ls and
-rail_ctrl draw 11.7 uA with PG high and 26.3 uA while qualifying, against the 8 uA
-low-range budget. rail_ls itself draws 0.2 uA, and the charge into the logic's clock and
-data pins adds 2.2 uA. Three versions of the logic were tried. The first, all flip-flops
-on the free-running clock, was far over. The present one holds the last decision in a
-latch and counts qualification on a gated falling-edge clock, and measured 6.4 uA alone
-with ideal inputs. In the supervisor bench, driven by rail_ls, it draws more. Not mended
-yet.
+Runs: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors; iq bench at tt. Seen:
+rail_ls and rail_ctrl draw 9.8 uA with PG high in the low range (iq bench, tt) and 22 uA
+while qualifying, against the 8 uA low-range budget. rail_ls itself draws 0.2 to 0.4 uA,
+and the charge into the logic's clock and data pins adds 2.2 uA. Three versions of the
+logic were tried, and the figures of the first two were not kept. The first had all its
+flip-flops on the free-running clock. The third, the present one, gates the high run
+bits, holds the last decision in a latch and counts qualification on a gated
+falling-edge clock. The run counter must see every
+decision, so its two low bits, the latch and the clock gates switch at 50 MHz. Not mended;
+on the pending list with its best figure.
+
+## Supervisor: event bridges double the run time
+Run: ripple bench at tt, high range, with the supervisor in rail_top (a trial). Seen: 3.6
+CPU-minutes against 1.5 without the supervisor, 1.9 with rail_ls alone, 3.5 with the logic
+as XSPICE gates in place of d_cosim and 3.8 with the bridges alone (twice the time points).
+The main bench went from 7.6 to about 16 CPU-minutes a corner. Fix: only the main bench
+holds the supervisor with its logic; the iq bench holds it as transistors; the benches that
+measure regulation use rail_reg, which loads CLK, UPB and BOOST with the supervisor's gate
+capacitance.
 
 ## Raw files: a truncated binary file read as whole
 Run: the raw reader's tests, with spicelib's RawRead. Seen: a binary file cut exactly at
