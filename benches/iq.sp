@@ -5,10 +5,14 @@ iq: quiescent current at typical, 1.8 V, 27 C, schematic transistors
 .include spice/rail_top.sp
 
 * The regulator with the array's schematic under its second name
+* The supervisor's logic runs under d_cosim here, as in rail_top. As the kit's standard
+* cells it stopped ngspice at a rising clock edge under every setting tried for both
+* ranges (doc/failures.md), so its share below holds rail_ls and PG's buffer, not the
+* logic's own current.
 .subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE PG
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array_sch
-xsup VOUT VSS CLK UPB BOOST PG rail_sup
+xsup VOUT VSS CLK UPB BOOST PG rail_sup_cosim
 .ends rail_top_sch
 
 * PG is left without its load here: it holds still through the window, and the main
@@ -23,15 +27,6 @@ ILOAD VOUT 0 {iload}
 * RG high holds it in reset at the operating point, and its switch clears RG in the first
 * nanosecond, so PG qualifies from a known state and is high from about 1.4 us.
 .ic v(xdut.xsup.xls.rg)=1.2
-
-* Tighten the tolerances
-* With the logic's standard cells in the circuit the time step stalls at a rising clock
-* edge ("timestep too small" on CLK) at the defaults and under most settings tried, as
-* doc/failures.md lists. These ran to the end, the high range with gmin 1e-13 as well.
-.option reltol=1e-4 abstol=1e-11 vntol=1e-7
-.if (range_hi > 0.5)
-.option gmin=1e-13
-.endif
 
 .control
 * Pick this corner's presets
@@ -77,10 +72,10 @@ let iq_cmp_ua = 1e6*i_cmp
 let iq_clamp_ua = 1e6*i_clp
 let iq_pump_ua = 1e6*i_pmp
 let iq_replica_ua = 1e6*i_rep
-let iq_supervisor_ua = 1e6*i_sup
+let iq_supervisor_ls_ua = 1e6*i_sup
 meas tran pg_min min v(pg) from=2u to=3u
 let pg_window_v = pg_min
-let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua - iq_supervisor_ua
-print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_supervisor_ua iq_r1_and_rest_ua pg_window_v
+let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua - iq_supervisor_ls_ua
+print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_supervisor_ls_ua iq_r1_and_rest_ua pg_window_v
 .endc
 .end

@@ -53,7 +53,6 @@ CSBST BOOST VSS 3f  $ rail_ls: BOOST inverter
 .ends rail_reg
 
 * Supervisor, logic as its gate-level netlist under d_cosim
-* The quiescent-current bench holds the same wiring with the logic as transistors.
 * The logic's wrapper is included here, not listed as a cell, so that its path to the
 * compiled netlist is resolved from the project's root.
 .include spice/rail_ctrl_cosim.sp
@@ -66,14 +65,3 @@ CWUPS UPS VSS 10f
 CWRSTB RSTB VSS 10f
 CWCKOK CKOK VSS 5f
 .ends rail_sup_cosim
-
-* Supervisor, logic as transistors
-.subckt rail_sup VOUT VSS CLK UPB BOOST PG
-RWL VOUT VSUP 0.5
-xls VSUP VSS CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
-xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl
-CWCKS CKS VSS 10f
-CWUPS UPS VSS 10f
-CWRSTB RSTB VSS 10f
-CWCKOK CKOK VSS 5f
-.ends rail_sup
