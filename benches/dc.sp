@@ -2,7 +2,7 @@ dc: mean DC output at the mid-range load (10 mA high, 2.5 mA low)
 .param range_hi=1
 .param iload={range_hi > 0.5 ? 10m : 2.5m}
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 VENS ENS 0 {vdd}
 REN ENS EN 1k
@@ -22,7 +22,7 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.boost) v(vpre)
+save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.xcore.boost) v(vpre)
 
 echo "dc: transient to 1.0 us"
 tran 1n 1.0u
@@ -37,7 +37,7 @@ if abs(vg_start - vg_preset) gt 0.02
 end
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.boost)[0] gt 0.8
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 

@@ -4,7 +4,7 @@ psrr: supply rejection at 100 MHz, 10 mA, high range (stretch row)
 .param range_hi=1
 .include benches/stim.inc
 .param vrip=10m
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 VENS ENS 0 {vdd}
 REN ENS EN 1k
@@ -19,7 +19,7 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(vdd) v(xdut.vg) v(xdut.xcore.up) v(xdut.boost) v(vpre)
+save v(vout) v(vdd) v(xdut.vg) v(xdut.xcore.up) v(xdut.xcore.boost) v(vpre)
 
 echo "psrr: transient with supply sine"
 tran 10p 2u 0 0.25n
@@ -31,7 +31,7 @@ if abs(v(xdut.vg)[0] - v(vpre)[0]) gt 0.02
 end
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.boost)[0] gt 0.8
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 print boost_t0 t_lock_us

@@ -3,7 +3,7 @@ range: a RANGE change under load, then the new range's extreme load
 .param rng_after={range_hi > 0.5 ? 0 : 1}
 .param iext={range_hi > 0.5 ? 1.25m : 20m}
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE2 rail_reg
 
 * RANGE changes at 1.0 us, the new range's extreme load follows 1.0 us later
@@ -24,7 +24,7 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(vdd) v(en) v(range2) v(xdut.xcore.up) v(xdut.boost) v(xdut.xcore.vin) v(vpre)
+save v(vout) v(vdd) v(en) v(range2) v(xdut.xcore.up) v(xdut.xcore.boost) v(xdut.xcore.vin) v(vpre)
 
 echo "range: transient to 2.6 us"
 tran 0.5n 2.6u
@@ -42,7 +42,7 @@ end
 write stress.raw
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.boost)[0] gt 0.8
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 

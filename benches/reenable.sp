@@ -1,7 +1,7 @@
 reenable: EN low for 100 ns, then for 3 us, under 20 mA in the high range
 .param range_hi=1
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 
 * EN low 0.5-0.6 us and 2.6-5.6 us, 200 ps edges
@@ -20,7 +20,7 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(vdd) v(en) v(range) v(xdut.xcore.up) v(xdut.boost) v(xdut.xcore.vin) v(vpre)
+save v(vout) v(vdd) v(en) v(range) v(xdut.xcore.up) v(xdut.xcore.boost) v(xdut.xcore.vin) v(vpre)
 
 echo "reenable: transient to 6.1 us"
 tran 0.5n 6.1u
@@ -38,7 +38,7 @@ end
 write stress.raw
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.boost)[0] gt 0.8
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 meas tran vin_max max v(xdut.xcore.vin) from=0 to=6.1u

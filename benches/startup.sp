@@ -2,7 +2,7 @@ startup: from enable to inside the DC band, both ranges
 .param range_hi=1
 .param rload={range_hi > 0.5 ? 120 : 480}
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 
 * Enable at 100 ns from a fully-off regulator
@@ -14,7 +14,7 @@ REN ENS EN 1k
 RLOAD VOUT 0 {rload}
 
 .control
-save v(vout) v(xdut.vg) v(xdut.xcore.vin) v(xdut.boost) v(xdut.xcore.up)
+save v(vout) v(xdut.vg) v(xdut.xcore.vin) v(xdut.xcore.boost) v(xdut.xcore.up)
 
 * Run until the rail has stayed in the DC band for 1 us, or to 9.1 us
 * The run pauses every 0.25 us to look for the last exit, so fast corners end early.
@@ -41,7 +41,7 @@ while settled_for lt 1.0e-6
     resume
   end
 end
-write startup.raw v(vout) v(xdut.vg) v(xdut.xcore.vin) v(xdut.boost) v(xdut.xcore.up)
+write startup.raw v(vout) v(xdut.vg) v(xdut.xcore.vin) v(xdut.xcore.boost) v(xdut.xcore.up)
 
 * Find the last exit from the DC band
 let n = length(time)

@@ -4,7 +4,7 @@ step: load steps between a quarter of peak and peak, 200 ps edges, 300 ns per le
 .param ilo={range_hi > 0.5 ? 5m : 1.25m}
 .param ihi={range_hi > 0.5 ? 20m : 5m}
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 VENS ENS 0 {vdd}
 REN ENS EN 1k
@@ -20,7 +20,7 @@ if $temp < 0
 end
 
 * Save after the reset, which clears the list
-save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.boost) v(vpre)
+save v(vout) v(xdut.vg) v(xdut.xcore.up) v(xdut.xcore.boost) v(vpre)
 
 echo "step: transient to 2.6 us"
 tran 0.5n 2.6u
@@ -35,7 +35,7 @@ if abs(vg_start - vg_preset) gt 0.02
 end
 
 * Check BOOST at t = 0 and the lock
-let boost_t0 = v(xdut.boost)[0] gt 0.8
+let boost_t0 = v(xdut.xcore.boost)[0] gt 0.8
 meas tran t_lock when v(xdut.xcore.up)=0.8 cross=2
 let t_lock_us = 1e6*t_lock
 

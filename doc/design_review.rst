@@ -304,23 +304,25 @@ with them wired in.
        holds them, bridges alone or with the logic: the ripple bench at tt went from 1.5
        to 3.5 CPU-minutes, and the main bench from about 7.6 to 16 a corner.
      - medium
-     - The supervisor with its logic under d_cosim sits in rail_top, which the main bench
-       uses; the iq bench holds it as transistors. The benches that measure regulation
-       use rail_reg, the core and array with the supervisor's inputs as their gate
-       capacitance, since PG does not act on the rail and the supervisor's 10 uA is under
-       1% of the lightest load.
+     - The supervisor with its logic under d_cosim sits in rail_top, which the main and
+       iq benches use. The benches that measure regulation
+       use rail_reg, the core and array without the supervisor, since PG does not act
+       on the rail and the supervisor's 10 uA is under 1% of the lightest load. With
+       its 3 to 8 fF of gates added on CLK, UPB and BOOST, 5 of 80 dc runs stopped
+       ngspice (doc/failures.md), so rail_reg keeps the netlist those benches had.
      - CI log (CPU-minutes by bench)
    * - S4
      - With the kit's standard cells as transistors, ngspice stopped with "timestep too
        small" near clock edges: the iq bench at the default tolerances, the ls bench at
        four of six corners.
      - medium
-     - The iq bench runs at reltol 1e-4, abstol 1e-11 and vntol 1e-7, with gmin 1e-13
-       in the high range, the only pair among the settings tried that ran both ranges; the
-       ls and supervisor benches at reltol 1e-4 with the Sparse solver. The iq bench's
-       run then takes about 27 CPU-minutes a range, and the settings may need a new
-       search when the circuit changes.
-     - iq_high and iq_low rows; ls bench, outside CI
+     - The ls and supervisor benches run at reltol 1e-4 with the Sparse solver. No
+       setting held for the iq bench: a pair that ran both ranges stopped again once the
+       deck changed without changing the circuit. The iq bench holds the logic under
+       d_cosim, so its rows leave out the logic's own current (about 7 uA); the runs
+       with the logic as transistors that reached their end stayed within both limits.
+       Open, on the pending list.
+     - ls bench, outside CI; iq_high and iq_low rows (logic under d_cosim)
    * - S5
      - rail_ls and rail_ctrl draw more than their budget of 8 uA in the low range.
      - medium

@@ -41,17 +41,6 @@ xarr VDD VG VOUT VREP VSS rail_array
 xsup VOUT VSS CLK UPB BOOST PG rail_sup_cosim
 .ends rail_top
 
-* Core and output array, with the supervisor's inputs as their gate capacitance
-* The benches that measure regulation use this view: the supervisor's event bridges
-* double their time points, and it takes 9 uA from VOUT, under 1% of the lightest load.
-.subckt rail_reg VDD VSS VOUT VREF CLK EN RANGE
-xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
-xarr VDD VG VOUT VREP VSS rail_array
-CSCLK CLK VSS 8f    $ rail_ls: clock inverter and detector switch
-CSUPB UPB VSS 3f    $ rail_ls: UP inverter
-CSBST BOOST VSS 3f  $ rail_ls: BOOST inverter
-.ends rail_reg
-
 * Supervisor, logic as its gate-level netlist under d_cosim
 * The logic's wrapper is included here, not listed as a cell, so that its path to the
 * compiled netlist is resolved from the project's root.

@@ -42,7 +42,7 @@ def main():
     ax[0].set_ylabel("V"); ax[0].legend(loc="lower right", fontsize=7)
     ax[1].plot(t, d["v(xdut.xcore.vin)"], lw=0.4, label="VIN (pump input)")
     ax[1].set_ylabel("V"); ax[1].legend(loc="lower right", fontsize=7)
-    ax[2].plot(t, d["v(xdut.boost)"], lw=0.8, label="BOOST")
+    ax[2].plot(t, d["v(xdut.xcore.boost)"], lw=0.8, label="BOOST")
     ax[2].set_ylabel("V"); ax[2].set_xlabel("time, us (EN rises at 0.1 us)")
     ax[2].legend(loc="upper right", fontsize=7)
     fig.suptitle("Start-up from EN, high range, 120 ohm load, tt (schematic, lumped array, startup bench)", fontsize=9)

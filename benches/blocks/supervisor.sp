@@ -1,7 +1,6 @@
-supervisor: level shifters with the logic's transistor and event-driven views
+supervisor: level shifters with the logic as transistors
 .param vout0=1.2
 .param tr=200p
-.include spice/rail_ctrl_cosim.sp
 
 * Use the Sparse solver and a tighter relative tolerance
 * With KLU, or at the default tolerance, the time step stalled shortly after a clock edge
@@ -9,15 +8,12 @@ supervisor: level shifters with the logic's transistor and event-driven views
 .option sparse reltol=1e-4
 
 * Supplies
-* Each copy of rail_ls and its logic has its own VOUT feed, so that i_supervisor_ua
-* is read for the transistor view alone.
+* The event-driven view is run in the main bench: beside the transistors here, ngspice
+* stopped at a clock edge.
 Vdd VDD 0 {vdd}
 Vouts VOUTS 0 {vout0}
 Rout VOUTS VOUT 10
 Cout VOUT 0 100p
-Vcos VCOSS 0 {vout0}
-Rcos VCOSS VCOS 10
-Ccos VCOS 0 100p
 
 * Clock through 50 Ohm with 100 ps edges, stopped high at 3.405 us
 * Two sources in series: 170 pulses, then a level that holds CLK high.
@@ -57,17 +53,8 @@ CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
 CLPG PG 0 50f
 
-* Event-driven view
-xlsc VCOS 0 CLK UPB BOOST CKSC UPSC RSTBC CKOKC rail_ls
-xctc VCOS 0 CKSC UPSC RSTBC CKOKC PGC rail_ctrl_cosim
-CWCKSC CKSC 0 10f
-CWUPSC UPSC 0 10f
-CWRSTBC RSTBC 0 10f
-CWCKOKC CKOKC 0 5f
-CLPGC PGC 0 50f
-
 .control
-save v(CLK) v(UPB) v(BOOST) v(CKS) v(UPS) v(RSTB) v(CKOK) v(PG) v(PGC) v(CKOKC) v(VOUT) i(Vouts) i(Vcos)
+save v(CLK) v(UPB) v(BOOST) v(CKS) v(UPS) v(RSTB) v(CKOK) v(PG) v(VOUT) i(Vouts)
 echo "supervisor: transient to 4.6 us, clock stopped high at 3.405 us"
 tran 20p 4.6u 0 0.5n
 
@@ -79,20 +66,15 @@ let vo = vout_v/2
 * Count the cycles from the reset's release to PG
 meas tran t_release when v(RSTB)=vo rise=1
 meas tran t_pg when v(PG)=vo rise=1
-meas tran t_pgc when v(PGC)=vo rise=1
 let pg_cycles = (t_pg - t_release)/20n
-let pg_cycles_cosim = (t_pgc - t_release)/20n
 
 * Check that PG holds through stream B
 meas tran pg_min_b min v(PG) from=2.2u to=3.405u
-meas tran pgc_min_b min v(PGC) from=2.2u to=3.405u
 
 * Measure PG's fall after the clock stops
 meas tran t_stop when v(CLK)=vh rise=last from=3.3u to=4.5u
 meas tran t_pg_off when v(PG)=vo fall=1 from=3.3u
-meas tran t_pgc_off when v(PGC)=vo fall=1 from=3.3u
 let t_pg_fall_ns = (t_pg_off - t_stop)*1e9
-let t_pg_fall_cosim_ns = (t_pgc_off - t_stop)*1e9
 
 * Measure the VOUT current in both streams
 meas tran iq avg i(Vouts) from=0.6u to=1.6u
@@ -101,11 +83,8 @@ let i_supervisor_qualify_ua = -iq*1e6
 let i_supervisor_ua = -ir*1e6
 
 echo "pg_cycles = $&pg_cycles"
-echo "pg_cycles_cosim = $&pg_cycles_cosim"
 echo "pg_min_run_v = $&pg_min_b"
-echo "pg_min_run_cosim_v = $&pgc_min_b"
 echo "t_pg_fall_ns = $&t_pg_fall_ns"
-echo "t_pg_fall_cosim_ns = $&t_pg_fall_cosim_ns"
 echo "i_supervisor_qualify_ua = $&i_supervisor_qualify_ua"
 echo "i_supervisor_ua = $&i_supervisor_ua"
 .endc

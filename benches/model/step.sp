@@ -1,7 +1,7 @@
 model step: whole circuit, high range, one 5 to 20 mA step
 .param range_hi=1
 .include benches/stim.inc
-.include spice/rail_top.sp
+.include spice/rail_reg.sp
 xdut VDD 0 VOUT VREF CLK EN RANGE rail_reg
 VENS ENS 0 {vdd}
 REN ENS EN 1k

@@ -167,7 +167,7 @@ These are not protected in this version:
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file (rail_array, rail_out, rail_replica, rail_cmp, rail_clamp, rail_pump, rail_seq, rail_ls), the logic's d_cosim view and rail_top.sp, the wiring |
+| spice/ | one block a file (rail_array, rail_out, rail_replica, rail_cmp, rail_clamp, rail_pump, rail_seq, rail_ls), the logic's d_cosim view, rail_top.sp (the wiring, with the supervisor) and rail_reg.sp (the regulator alone, for the regulation benches) |
 | layout/ | rail_array.py, which draws the output array, and lump.py, which writes its lumped extraction |
 | benches/ | ngspice decks of the specification's rows and the project's own; benches/blocks/ and benches/array/ hold the block benches |
 | signoff/ | rail.toml (kind models, the whole circuit) and array.toml (kind analog, the drawn array), their locked limits, and the pending list |

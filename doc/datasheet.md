@@ -103,16 +103,20 @@ The last row holds R1 and leakage.
 
 | block | high range, uA | low range, uA |
 |---|---|---|
-| rail_seq (clock buffer, phases, BOOST counter) | 25.7 | 25.7 |
-| rail_pump drivers | 24.8 | 15.1 |
-| rail_cmp with its preamplifier | 20.4 | 20.5 |
-| rail_clamp, with the pump charge drawn through it | 80.1 | 44.7 |
+| rail_seq (clock buffer, phases, BOOST counter) | 25.8 | 25.9 |
+| rail_pump drivers | 24.5 | 14.9 |
+| rail_cmp with its preamplifier | 20.7 | 20.9 |
+| rail_clamp, with the pump charge drawn through it | 80.6 | 44.4 |
 | replica branch (M2) | 53.5 | 13.4 |
-| R1 and the rest | 40.5 | 10.3 |
-| total (iq_high, iq_low) | 244.9 | 129.7 |
+| supervisor's VOUT feed: rail_ls and PG's buffer, logic under d_cosim | 2.1 | 2.1 |
+| R1 and the rest | 40.4 | 10.3 |
+| total (iq_high, iq_low) | 247.6 | 131.8 |
 
-The supervisor (rail_ls and rail_ctrl as transistors) draws from VOUT and so from VDD; its
-share is the current in its VOUT feed.
+The supervisor draws from VOUT and so from VDD; its share is the current in its VOUT
+feed. In this run its logic is event-driven and draws nothing, so the row holds rail_ls
+and PG's buffer only. With the logic as the kit's standard-cell transistors the supervisor
+drew 9.7 uA (high range) and 9.8 uA (low range), and the totals were 255.2 and 139.9 uA,
+in iq runs at tt outside CI that reached their end (see Supervisor, and signoff/pending).
 
 ## Model
 
@@ -172,14 +176,16 @@ forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 |---|---|---|---|---|---|
 | PG rise after EN, high range, 240 ohm and steps | 4.13 | 5.31 | 8.65 | us | schematic, logic under d_cosim, main bench at every corner |
 | PG falls during the main bench's load steps | | 0 | 0 | times | schematic, logic under d_cosim, main bench at every corner |
-| PG after reset release | | 63.2 | | cycles | schematic, logic as transistors, supervisor bench, tt |
+| PG after reset release | | 63.6 | | cycles | schematic, logic as transistors, supervisor bench, tt |
 | PG fall after the clock stops | | 253 | | ns | schematic, logic as transistors, supervisor bench, tt |
+| rail_ls and rail_ctrl, PG high, 1.2 V | | 9.2 | | uA | schematic, logic as transistors, supervisor bench, tt |
+| rail_ls and rail_ctrl while PG qualifies, 64 cycles | | 22.3 | | uA | schematic, logic as transistors, supervisor bench, tt |
 | CKOK fall after the clock stops, high or low | 146 | 252 | 661 | ns | schematic, ls bench, every corner at VOUT 1.2 V, and at 1.08 V (ss) and 1.32 V (ff) |
 | logic reset after BOOST rises | 542 | 881 | 2080 | ns | schematic, ls bench, as above |
 | reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | 1.198 | | V | schematic, ls bench, as above (VOUT 1.08 to 1.32 V) |
 | rail_ls current, its own | 0.17 | 0.25 | 0.34 | uA | schematic, ls bench, as above |
-| rail_ls and rail_ctrl, PG high, low range | | 9.8 | | uA | schematic, logic as transistors, iq bench |
-| rail_ls and rail_ctrl, PG high, high range | | 9.7 | | uA | schematic, logic as transistors, iq bench |
+| rail_ls and rail_ctrl, PG high, low range | | 9.8 | | uA | schematic, logic as transistors, iq bench at tt, runs outside CI (doc/failures.md) |
+| rail_ls and rail_ctrl, PG high, high range | | 9.7 | | uA | schematic, logic as transistors, iq bench at tt, runs outside CI (doc/failures.md) |
 | logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
@@ -190,10 +196,13 @@ The main bench's PG figures come from the last whole sign-off run. The ls and su
 bench figures come from `make supervisor` runs outside CI (signoff sim of
 benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
 bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
-startup and the model's step) hold the core and array with the supervisor's inputs as
-their gate capacitance (rail_reg), since the logic's event bridges double their run time;
-the main bench holds the supervisor with its logic, and the iq bench holds it as
-transistors.
+startup and the model's step) hold the core and array without the supervisor (rail_reg),
+since the logic's event bridges double their run time; the supervisor's 3 to 8 fF of gates
+on CLK, UPB and BOOST are left out there.
+The main and iq benches hold the supervisor with its logic under d_cosim. With the logic
+as the kit's standard-cell transistors, the iq bench stops ngspice at a clock edge under
+every setting that was tried for both ranges, so the iq rows leave out the logic's own
+current; the two runs with transistors that reached their end are the figures above.
 
 The supervisor draws 9.8 uA in the low range against its 8 uA budget, which is on the
 pending list: the logic's clock pins and the run counter, which must see every decision,

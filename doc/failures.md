@@ -240,11 +240,15 @@ base: alone, the low range ran to the end and the high range stopped at 2.65 us;
 maxord 2, the Sparse solver or reltol 5e-5, runs stopped; with rshunt 1e12 the low range
 ran and the high range stopped at 0.23 us, with itl4 100 as well; with gmin 1e-13 the high range ran
 and the low range stopped at 1.97 us; trapezoidal integration stopped at once. Without
-rshunt the ls bench still stopped at ss_cold. Fix: the iq bench uses the base settings,
-with gmin 1e-13 in the high range only, the pair that ran both ranges to the end (27
-CPU-minutes each); the ls and supervisor benches run at reltol 1e-4 with the Sparse
-solver, which ran the ls bench at every corner. The settings were found by trial and
-hold only for this netlist: a change to the circuit can move the stop again.
+rshunt the ls bench still stopped at ss_cold. The pair of settings that had run both
+ranges (the base, with gmin 1e-13 in the high range) then stopped the low range at 1.97 us
+once the deck gained a condition and an unused subcircuit, so no setting holds from one
+netlist to the next. Fix for the ls and supervisor benches: reltol 1e-4 with the Sparse
+solver, which ran the ls bench at every corner. Not mended for the iq bench: it holds the
+logic under d_cosim, like rail_top, and its supervisor share is rail_ls and PG's buffer
+only. The runs that reached their end with the logic as transistors gave 139.3 and 139.9
+uA in the low range (9.7 and 9.8 uA for the supervisor) and 255.2 uA in the high range
+(9.7 uA), within the 150 and 300 uA limits. Listed in signoff/pending.
 
 ## Supervisor: current over its budget
 Runs: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors; iq bench at tt. Seen:
@@ -262,10 +266,20 @@ on the pending list with its best figure.
 Run: ripple bench at tt, high range, with the supervisor in rail_top (a trial). Seen: 3.6
 CPU-minutes against 1.5 without the supervisor, 1.9 with rail_ls alone, 3.5 with the logic
 as XSPICE gates in place of d_cosim and 3.8 with the bridges alone (twice the time points).
-The main bench went from 7.6 to about 16 CPU-minutes a corner. Fix: only the main bench
-holds the supervisor with its logic; the iq bench holds it as transistors; the benches that
-measure regulation use rail_reg, which loads CLK, UPB and BOOST with the supervisor's gate
-capacitance.
+The main bench went from 7.6 to about 16 CPU-minutes a corner. Fix: only the main and iq
+benches hold the supervisor with its logic; the benches that measure regulation use
+rail_reg (spice/rail_reg.sp), the core and array without the supervisor.
+
+## Regulation benches: ngspice stops once their netlist changes
+Run: the whole sign-off on a clean clone of commit 101f56f, where rail_reg loaded CLK,
+UPB and BOOST with the supervisor's gate capacitance (8, 3 and 3 fF) and the core had
+UPB and BOOST as ports. Seen: 5 of the dc bench's 80 runs stopped with "timestep too
+small" on VDD (four at ff_hot, one at ss_hot, 0.17 to 0.89 us), where the netlist before
+the supervisor had run all 80. The other regulation benches ran. Cause: as with the
+standard cells, where the time step fails moves with any change to the netlist. Fix:
+rail_reg keeps the netlist that the regulation benches had before the supervisor, so
+their CLK, UPB and BOOST loads leave out its 3 to 8 fF of gates against 25 to 30 fF of
+wire.
 
 ## Raw files: a truncated binary file read as whole
 Run: the raw reader's tests, with spicelib's RawRead. Seen: a binary file cut exactly at
