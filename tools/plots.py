@@ -48,7 +48,7 @@ def main():
     fig.suptitle("Start-up from EN, high range, 120 ohm load, tt (schematic, lumped array, startup bench)", fontsize=9)
     fig.tight_layout(); fig.savefig(OUT / "startup_tt.png", dpi=90); plt.close(fig)
 
-    d = load("main", "tt_range_hi_1.0", "stress.raw")
+    d = load("main", "tt", "stress.raw")
     t = d["time"] * 1e6
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     ax[0].plot(t, d["v(vout)"], lw=0.6, label="VOUT")

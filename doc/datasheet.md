@@ -73,8 +73,10 @@ them:
 ## Main figures
 
 The README's table of results holds every row of the specification and of the project,
-with its limit and the worst figure at each corner, from the last whole sign-off run
-(`make test`). The figures in the sections below come from the same run.
+with its limit and the worst figure at each corner, and names its runs. The table below
+comes from the whole run of commit 3d617ba, before the supervisor; the regulation benches
+hold the same netlist now (rail_reg), and the dc rows were rerun on commit 6882f70 with
+the same extremes.
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
@@ -96,7 +98,7 @@ The min and max columns are the extremes over the five corners and both ranges.
 ## Quiescent current by block
 
 The currents below were simulated with the iq bench at tt, 1.8 V and 27 C, with the load at
-the floor of each range, in the last whole sign-off run. The array is its schematic here,
+the floor of each range, in the whole run of commit 101f56f. The array is its schematic here,
 since the quiescent-current rows are judged on schematic transistors. Each block's share is
 the current in its VDD feed, except for the replica, where it is the drain current of M2.
 The last row holds R1 and leakage.
@@ -137,7 +139,7 @@ a cycle and lands a packet on each clock edge. The noise figure is an estimate f
 of the output stage with VG held, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
-The figures below come from the model bench in the last whole sign-off run (`make test`
+The figures below come from the model bench in the whole run of commit 3d617ba (`make test`
 on a clean clone). The transistor column is the whole circuit with the array's lumped
 extraction. The DC error's worst case is the systematic error plus three sigma of the
 mismatch terms, at 10 mA in the high range. The profile holds steps between 5 and 20 mA
@@ -192,7 +194,7 @@ forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 | worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
 | worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
 
-The main bench's PG figures come from the last whole sign-off run. The ls and supervisor
+The main bench's PG figures come from the whole run of commit 101f56f. The ls and supervisor
 bench figures come from `make supervisor` runs outside CI (signoff sim of
 benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
 bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
@@ -210,7 +212,9 @@ take most of it.
 
 ## Curves
 
-The plots below were drawn by `make plots` from the last whole sign-off run, at tt.
+The plots below were drawn by tools/plots.py at tt: start-up, ripple and steps from the whole
+run of commit 3d617ba, whose regulation benches hold the netlist that rail_reg keeps, and
+start-up with PG and the model's profile from the whole run of commit 101f56f.
 
 - Start-up from EN in the high range (startup bench). VG rises under BOOST until the
   first DOWN decision, then the loop enters its limit cycle.
