@@ -18,7 +18,7 @@ all: build
 
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-build: build/spice/rail_array_sch.sp layout build/stress.inc ctrl
+build: build/spice/rail_array_sch.sp layout build/stress.inc build/stress_reg.inc ctrl
 
 # Synthesise the supervisor and write its transistor and event-driven views
 ctrl: build/spice/rail_ctrl.sp build/ctrl/rail_ctrl_cosim.vvp
@@ -49,6 +49,10 @@ build/spice/rail_array_sch.sp: spice/rail_array.sp
 # List the nets that the device-stress post script reads
 build/stress.inc: tools/stress.py benches/main.sp benches/stim.inc $(wildcard spice/*.sp) build/extracted/rail_array_lumped.sp
 	$(PYTHON) tools/stress.py --deck benches/main.sp --saves --netlist build/extracted/rail_array_lumped.sp > $@
+
+# The same for the range and re-enable benches, which hold rail_reg
+build/stress_reg.inc: tools/stress.py benches/range.sp benches/stim.inc $(wildcard spice/*.sp) build/extracted/rail_array_lumped.sp
+	$(PYTHON) tools/stress.py --deck benches/range.sp --saves --netlist build/extracted/rail_array_lumped.sp > $@
 
 # Draw the output array and lump its extraction
 layout: build/gds/rail_array.gds build/extracted/rail_array_lumped.sp

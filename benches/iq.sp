@@ -23,6 +23,12 @@ REN ENS EN 1k
 ILOAD VOUT 0 {iload}
 .include benches/preset.inc
 
+* Keep ngspice's truncation tolerance with the XSPICE bridges
+* With any A device ngspice lowers trtol from 7 to 1, which doubles the time points here.
+* The bridges and the logic integrate nothing, so the analog parts keep the tolerance
+* that the other benches run at.
+.option xtrtol=7
+
 * Start the supervisor's logic from reset
 * RG high holds it in reset at the operating point, and its switch clears RG in the first
 * nanosecond, so PG qualifies from a known state and is high from about 1.4 us.

@@ -19,6 +19,12 @@ XPGL PGL PG VOUT 0 sg13g2_buf_1
 CWPG PG 0 10f
 .include build/stress.inc
 
+* Keep ngspice's truncation tolerance with the XSPICE bridges
+* With any A device ngspice lowers trtol from 7 to 1, which doubles the time points here.
+* The bridges and the logic integrate nothing, so the analog parts keep the tolerance
+* that the other benches run at.
+.option xtrtol=7
+
 .control
 save v(vout) v(vdd) v(en) v(range) v(xdut.vg) v(pg)
 echo "main: transient to 10.2 us"

@@ -14,7 +14,8 @@ VENS ENS 0 {vdd}
 REN ENS EN 1k
 ILOAD VOUT 0 PWL(0 5m 2.0u 5m 2.0002u {iext} 2.3u {iext} 2.3002u 5m 2.6u 5m)
 .include benches/preset.inc
-.include build/stress.inc
+* Save list for rail_reg's nets, whose names differ from rail_top's
+.include build/stress_reg.inc
 
 .control
 * Pick this corner's presets

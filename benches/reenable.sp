@@ -10,7 +10,8 @@ VENS ENS 0 PWL(0 {vdd} 0.5u {vdd} 0.5002u 0 0.6u 0 0.6002u {vdd} 2.6u {vdd} 2.60
 REN ENS EN 1k
 ILOAD VOUT 0 20m
 .include benches/preset.inc
-.include build/stress.inc
+* Save list for rail_reg's nets, whose names differ from rail_top's
+.include build/stress_reg.inc
 
 .control
 * Pick this corner's presets

@@ -270,6 +270,16 @@ The main bench went from 7.6 to about 16 CPU-minutes a corner. Fix: only the mai
 benches hold the supervisor with its logic; the benches that measure regulation use
 rail_reg (spice/rail_reg.sp), the core and array without the supervisor.
 
+The cause was found later. With any XSPICE A device in a deck, ngspice lowers its
+truncation tolerance trtol from 7 to 1, whatever the deck sets for trtol; its log says
+"Reducing trtol to 1 for xspice 'A' devices". A two-resistor test with one adc_bridge on a
+DC node gave 2972 time points against 2416 without it, and the same 2972 without the
+bridge at trtol=1. In the ripple bench at tt the bridges alone gave 23019 time points
+against 10648 with rail_ls only. The clean-clone run of 70f0172 then took 25.5
+CPU-minutes a main run. Fix: main and iq set `.option xtrtol=7`, which keeps ngspice's
+default tolerance for the analog parts; the bridges and the logic integrate nothing.
+Main then took 11 to 13 minutes a corner (main bench, five corners side by side).
+
 ## Regulation benches: ngspice stops once their netlist changes
 Run: the whole sign-off on a clean clone of commit 101f56f, where rail_reg loaded CLK,
 UPB and BOOST with the supervisor's gate capacitance (8, 3 and 3 fF) and the core had
@@ -287,3 +297,14 @@ a point boundary passed, because spicelib reads traces only when they are asked 
 Fix: the wrapper in model/rawfile.py reads every trace at once, checks the point count
 against the header and rejects values that are not finite. tests/test_rawfile.py keeps
 the case.
+
+## Range and re-enable benches: the stress script found a net not saved
+Run: the whole sign-off on a clean clone of commit 70f0172 (CI). Seen: every run of the
+range and re-enable benches gave no value: tools/stress.py stopped with "1 device nodes
+not saved, first: xdut.xcore.upb". Cause: commit 6882f70 moved these benches to rail_reg,
+where UPB and BOOST are nets inside the core, while their save list (build/stress.inc)
+was still made from the main bench, where rail_top brings both out of the core. The dc
+bench, rerun for that commit, saves no stress nets, so it did not show the fault. Fix:
+make writes build/stress_reg.inc from the range bench's netlist, and both benches
+include it; the range bench then ran at every corner and both ranges with its stress
+figures (2.47 to 2.94 V).
