@@ -302,8 +302,7 @@ with them wired in.
    * - S3
      - The logic's event bridges (adc_bridge) double the time points of any deck that
        holds them, bridges alone or with the logic: the ripple bench at tt went from 1.5
-       to 3.5 CPU-minutes, and the main bench from about 7.6 to 16 a corner (25.5 in
-       the clean-clone run of 70f0172). The cause is ngspice's, not the bridges': with
+       to 3.5 CPU-minutes, and the main bench from about 7.6 to 16 a corner. The cause is ngspice's, not the bridges': with
        any XSPICE A device it lowers its truncation tolerance trtol from 7 to 1.
      - medium
      - The supervisor with its logic under d_cosim sits in rail_top, which the main and
@@ -313,8 +312,8 @@ with them wired in.
        its 3 to 8 fF of gates added on CLK, UPB and BOOST, 5 of 80 dc runs stopped
        ngspice (doc/failures.md), so rail_reg keeps the netlist those benches had.
        The main and iq benches set xtrtol=7, ngspice's own tolerance, since the
-       bridges and the logic integrate nothing: main then took 11 to 13 minutes a
-       corner.
+       bridges and the logic integrate nothing: main then took 10.7 CPU-minutes a
+       corner in the clean-clone run of 30b3f78.
      - CI log (CPU-minutes by bench)
    * - S4
      - With the kit's standard cells as transistors, ngspice stopped with "timestep too

@@ -37,12 +37,7 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
 mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`,
-which calls `make test`, on a clean clone of commit 101f56f, both configurations), except
-dc_mean, preset_boost_dc and preset_lock_dc, which come from the dc bench run alone at
-every corner on commit 6882f70 (`signoff sim signoff/rail.toml dc`, all 80 runs). In
-101f56f the regulation benches loaded CLK, UPB and BOOST with the supervisor's gates, and
-5 of the 80 dc runs stopped ngspice; 6882f70 gives those benches back their netlist from
-before the supervisor (doc/failures.md), and only its dc bench has been run since. The
+which calls `make test`, on a clean clone of commit 30b3f78, both configurations). The
 bench behind each row is the first part of its figure's name in signoff/rail.toml and
 signoff/array.toml. The source column gives signoff's label. In the
 whole-circuit rows, which it labels schematic, the output array is simulated through its
@@ -57,48 +52,48 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | row | limit | tt | ss_cold | ss_hot | ss_cold_hv | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
 | dc_mean | >= 1.165 <= 1.235 V | 1.208 | 1.192 | 1.191 | 1.191 | 1.214 | schematic | met |
-| step_high_min | >= 1.08 V | 1.137 | 1.138 | 1.122 | 1.133 | 1.132 | schematic | met |
-| step_high_max | <= 1.32 V | 1.244 | 1.241 | 1.244 | 1.242 | 1.255 | schematic | met |
-| step_low_min | >= 1.08 V | 1.168 | 1.169 | 1.162 | 1.169 | 1.169 | schematic | met |
-| step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.219 | 1.236 | schematic | met |
-| ripple | <= 15 mV | 8.307 | 6.892 | 5.13 | 10.9 | 6.411 | schematic | met |
+| step_high_min | >= 1.08 V | 1.137 | 1.138 | 1.123 | 1.133 | 1.132 | schematic | met |
+| step_high_max | <= 1.32 V | 1.244 | 1.24 | 1.245 | 1.242 | 1.255 | schematic | met |
+| step_low_min | >= 1.08 V | 1.169 | 1.169 | 1.162 | 1.171 | 1.168 | schematic | met |
+| step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
+| ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
 | startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
-| iq_high | <= 300 uA | 247.6 |  |  |  |  | schematic | met |
-| iq_low | <= 150 uA | 131.8 |  |  |  |  | schematic | met |
+| iq_high | <= 300 uA | 247.7 |  |  |  |  | schematic | met |
+| iq_low | <= 150 uA | 131.6 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
-| model_agreement | <= 15 mV | 2.722 | 0.7407 | 1.582 | 1.232 | 5.929 | schematic | met |
-| main_tt | <= 120 mV | 66.6 |  |  |  |  | schematic | met |
-| main_corners | <= 120 mV | 66.6 | 64.66 | 74.6 | 64.59 | 67.66 | schematic | met |
-| device_stress | <= 3.3 V | 2.684 | 2.625 | 2.463 | 2.921 | 2.781 | schematic | met |
+| model_agreement | <= 15 mV | 2.673 | 0.7141 | 1.607 | 1.24 | 5.818 | schematic | met |
+| main_tt | <= 120 mV | 65.53 |  |  |  |  | schematic | met |
+| main_corners | <= 120 mV | 65.53 | 61.77 | 76.17 | 64.58 | 65.92 | schematic | met |
+| device_stress | <= 3.3 V | 2.686 | 2.623 | 2.456 | 2.92 | 2.768 | schematic | met |
 | ctrl_bench | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_reset | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_route | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_setup | >= 0 ns | 6.208 |  |  |  |  | configured | met |
 | ctrl_hold | >= 0 ns | 0.1 |  |  |  |  | configured | met |
-| step_high_min_band | >= 1.08 V | 1.103 | 1.107 | 1.093 | 1.102 | 1.093 | schematic | met |
-| step_high_max_band | <= 1.32 V | 1.28 | 1.279 | 1.285 | 1.28 | 1.286 | schematic | met |
-| step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.138 | 1.129 | schematic | met |
+| step_high_min_band | >= 1.08 V | 1.102 | 1.107 | 1.094 | 1.102 | 1.093 | schematic | met |
+| step_high_max_band | <= 1.32 V | 1.28 | 1.278 | 1.287 | 1.28 | 1.286 | schematic | met |
+| step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.14 | 1.128 | schematic | met |
 | step_low_max_band | <= 1.32 V | 1.261 | 1.256 | 1.265 | 1.257 | 1.266 | schematic | met |
-| range_change_min | >= 1.08 V | 1.135 | 1.138 | 1.123 | 1.14 | 1.13 | schematic | met |
-| range_change_max | <= 1.32 V | 1.242 | 1.242 | 1.246 | 1.243 | 1.253 | schematic | met |
-| range_stress | <= 3.3 V | 2.701 | 2.643 | 2.5 | 2.939 | 2.789 | schematic | met |
-| range_vin | <= 1.55 V | 1.459 | 1.456 | 1.393 | 1.607 (miss) | 1.504 | schematic | missed, pending |
-| reenable_stress | <= 3.3 V | 2.698 | 2.639 | 2.498 | 2.938 | 2.786 | schematic | met |
-| reenable_vin | <= 1.55 V | 1.458 | 1.454 | 1.387 | 1.605 (miss) | 1.498 | schematic | missed, pending |
-| reenable_time | <= 15 us | 0.7529 | 0.8495 | 0.6416 | 0.81 | 0.7283 | schematic | met |
+| range_change_min | >= 1.08 V | 1.135 | 1.138 | 1.123 | 1.14 | 1.133 | schematic | met |
+| range_change_max | <= 1.32 V | 1.242 | 1.242 | 1.246 | 1.243 | 1.255 | schematic | met |
+| range_stress | <= 3.3 V | 2.703 | 2.653 | 2.499 | 2.944 | 2.782 | schematic | met |
+| range_vin | <= 1.55 V | 1.459 | 1.456 | 1.393 | 1.608 (miss) | 1.505 | schematic | missed, pending |
+| reenable_stress | <= 3.3 V | 2.697 | 2.65 | 2.497 | 2.937 | 2.786 | schematic | met |
+| reenable_vin | <= 1.55 V | 1.458 | 1.455 | 1.387 | 1.605 (miss) | 1.497 | schematic | missed, pending |
+| reenable_time | <= 15 us | 0.7529 | 0.8504 | 0.6415 | 0.8102 | 0.7283 | schematic | met |
 | preset_boost_dc | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | preset_lock_dc | <= 0.2 us | 0.08721 | 0.0882 | 0.06918 | 0.1068 | 0.08694 | schematic | met |
 | preset_boost_step | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| preset_lock_step | <= 0.3 us | 0.08723 | 0.08838 | 0.08865 | 0.1069 | 0.08695 | schematic | met |
+| preset_lock_step | <= 0.3 us | 0.08723 | 0.08835 | 0.08863 | 0.1069 | 0.08694 | schematic | met |
 | preset_boost_ripple | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| preset_lock_ripple | <= 0.2 us | 0.08724 | 0.0884 | 0.08865 | 0.06658 | 0.04708 | schematic | met |
+| preset_lock_ripple | <= 0.2 us | 0.08724 | 0.08837 | 0.08863 | 0.06659 | 0.04707 | schematic | met |
 | preset_boost_range | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| preset_lock_range | <= 0.3 us | 0.08723 | 0.08836 | 0.08865 | 0.1069 | 0.04706 | schematic | met |
+| preset_lock_range | <= 0.3 us | 0.08723 | 0.08833 | 0.08863 | 0.1069 | 0.04705 | schematic | met |
 | cmp_offset_sigma | <= 2.5 mV | 1.798 |  |  |  |  | schematic | met |
 | cmp_shift_r10k | >= -1 <= 1 mV | -0.036 | -0.024 | 0.3438 | -0.048 | 0 | schematic | met |
 | cmp_shift_mismatch | >= -1 <= 1 mV | 0.072 | 0.012 | 0.012 | 0.036 | -0.012 | schematic | met |
 | cmp_decide | <= 3 ns | 1.29 | 1.736 | 2.197 | 1.1 | 1.143 | schematic | met |
-| main_pg_rise | <= 15 us | 5.307 | 8.647 | 8.607 | 5.047 | 4.127 | schematic | met |
+| main_pg_rise | <= 15 us | 5.287 | 8.648 | 8.648 | 5.027 | 4.107 | schematic | met |
 | main_pg_hold | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | model_dc_band | <= 35 mV | 8.504 | 10.89 | 13.11 | 10.66 | 13.91 | schematic | met |
 | track_dvgs | >= -4 <= 4 mV | 0.1908 | 0.1897 | 0.1918 | 0.1923 | 0.192 | layout | met |
@@ -111,13 +106,17 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The last whole run (`.ci/run` on a clean clone of 101f56f, 8 cores) ended `SIGNOFF PASS`
-for the array and `SIGNOFF FAIL` for the whole circuit, in 57.2 minutes, over the 37.5
-minutes of the run before the supervisor and close to the project's 60 minute ceiling. It
-failed only on the 5 stopped dc runs that 6882f70 mends; other simulations of this
-project shared the machine during its first half. The whole circuit used 382
-CPU-minutes, most of it in main (106: the supervisor's event bridges double its time
-points), dc (100) and startup (62). Every row of the table is met but these:
+The last whole run (`.ci/run` on a clean clone of 30b3f78, 8 cores, nothing else running)
+ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
+failures are the two rows on the pending list, in 47.9 minutes (2877 s). That is over
+the project's 30 minute aim and over the 37.5 minutes of the run before the supervisor.
+The whole circuit used 317 CPU-minutes: dc 93, startup 60, main 54, step 34, reenable
+23, range 23, ripple 15, iq 7; the planted faults added 4.2 minutes after the rows. The
+main bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
+ngspice otherwise lowers its truncation tolerance beside XSPICE devices and doubles the
+time points (10.7 CPU-minutes a main run here, against 25.5 in the clean-clone run of
+70f0172, which shared the machine with other simulations). Every row of the table is met
+but these:
 
 - range_vin and reenable_vin: VIN reaches 1.61 V at ss_cold_hv when BOOST re-arms,
   against the design's 1.55 V budget, while every device stays within its 3.3 V rating

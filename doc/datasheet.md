@@ -74,9 +74,7 @@ them:
 
 The README's table of results holds every row of the specification and of the project,
 with its limit and the worst figure at each corner, and names its runs. The table below
-comes from the whole run of commit 3d617ba, before the supervisor; the regulation benches
-hold the same netlist now (rail_reg), and the dc rows were rerun on commit 6882f70 with
-the same extremes.
+comes from the whole run of commit 30b3f78 (`make test` on a clean clone).
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
@@ -86,7 +84,7 @@ the same extremes.
 | ripple at the range floor | 1.6 | 8.3 (high) | 10.9 | mV pp | schematic with lumped array, ripple bench |
 | start-up from EN to the DC band | 2.5 | 3.8 (high) | 7.1 | us | schematic with lumped array, startup bench |
 | recovery after a 100 ns EN-low pulse at 20 mA | 0.64 | 0.75 | 0.85 | us | schematic with lumped array, reenable bench |
-| largest deviation from 1.2 V, start-up then steps | | 66 | 74 | mV | schematic with lumped array, main bench |
+| largest deviation from 1.2 V, start-up then steps | | 66 | 76 | mV | schematic with lumped array, main bench |
 | highest voltage across any device | | 2.70 | 2.94 | V | schematic with lumped array, main, range and reenable benches |
 | comparator offset, input-referred, 30 samples | | 1.80 (sigma) | | mV | schematic, cmp_offset bench |
 | comparator decision time | 1.10 | 1.29 | 2.20 | ns | schematic, cmp bench |
@@ -98,21 +96,21 @@ The min and max columns are the extremes over the five corners and both ranges.
 ## Quiescent current by block
 
 The currents below were simulated with the iq bench at tt, 1.8 V and 27 C, with the load at
-the floor of each range, in the whole run of commit 101f56f. The array is its schematic here,
+the floor of each range, in the whole run of commit 30b3f78. The array is its schematic here,
 since the quiescent-current rows are judged on schematic transistors. Each block's share is
 the current in its VDD feed, except for the replica, where it is the drain current of M2.
 The last row holds R1 and leakage.
 
 | block | high range, uA | low range, uA |
 |---|---|---|
-| rail_seq (clock buffer, phases, BOOST counter) | 25.8 | 25.9 |
-| rail_pump drivers | 24.5 | 14.9 |
-| rail_cmp with its preamplifier | 20.7 | 20.9 |
-| rail_clamp, with the pump charge drawn through it | 80.6 | 44.4 |
+| rail_seq (clock buffer, phases, BOOST counter) | 25.8 | 25.7 |
+| rail_pump drivers | 24.8 | 15.1 |
+| rail_cmp with its preamplifier | 20.6 | 20.3 |
+| rail_clamp, with the pump charge drawn through it | 80.5 | 44.8 |
 | replica branch (M2) | 53.5 | 13.4 |
-| supervisor's VOUT feed: rail_ls and PG's buffer, logic under d_cosim | 2.1 | 2.1 |
-| R1 and the rest | 40.4 | 10.3 |
-| total (iq_high, iq_low) | 247.6 | 131.8 |
+| supervisor's VOUT feed: rail_ls and PG's buffer, logic under d_cosim | 2.1 | 2.0 |
+| R1 and the rest | 40.5 | 10.3 |
+| total (iq_high, iq_low) | 247.7 | 131.6 |
 
 The supervisor draws from VOUT and so from VDD; its share is the current in its VOUT
 feed. In this run its logic is event-driven and draws nothing, so the row holds rail_ls
@@ -140,7 +138,7 @@ of the output stage with VG held, because ngspice has no periodic noise analysis
 devices are silent in transient.
 
 The figures below come from the model bench in the whole run of commit 3d617ba (`make test`
-on a clean clone). The transistor column is the whole circuit with the array's lumped
+on a clean clone), and the whole run of commit 30b3f78 gave the same figures. The transistor column is the whole circuit with the array's lumped
 extraction. The DC error's worst case is the systematic error plus three sigma of the
 mismatch terms, at 10 mA in the high range. The profile holds steps between 5 and 20 mA
 with 200 ps edges for 1 ms of loop time (seed 20261223).
@@ -176,7 +174,7 @@ forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 
 | figure | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
-| PG rise after EN, high range, 240 ohm and steps | 4.13 | 5.31 | 8.65 | us | schematic, logic under d_cosim, main bench at every corner |
+| PG rise after EN, high range, 240 ohm and steps | 4.11 | 5.29 | 8.65 | us | schematic, logic under d_cosim, main bench at every corner |
 | PG falls during the main bench's load steps | | 0 | 0 | times | schematic, logic under d_cosim, main bench at every corner |
 | PG after reset release | | 63.6 | | cycles | schematic, logic as transistors, supervisor bench, tt |
 | PG fall after the clock stops | | 253 | | ns | schematic, logic as transistors, supervisor bench, tt |
@@ -194,13 +192,14 @@ forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 | worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
 | worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
 
-The main bench's PG figures come from the whole run of commit 101f56f. The ls and supervisor
+The main bench's PG figures come from the whole run of commit 30b3f78. The ls and supervisor
 bench figures come from `make supervisor` runs outside CI (signoff sim of
 benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
 bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
-startup and the model's step) hold the core and array without the supervisor (rail_reg),
-since the logic's event bridges double their run time; the supervisor's 3 to 8 fF of gates
-on CLK, UPB and BOOST are left out there.
+startup and the model's step) hold the core and array without the supervisor (rail_reg):
+PG does not act on the rail, and these benches keep the netlist that ran whole at every
+corner before the supervisor, so the supervisor's 3 to 8 fF of gates on CLK, UPB and
+BOOST are left out there.
 The main and iq benches hold the supervisor with its logic under d_cosim. With the logic
 as the kit's standard-cell transistors, the iq bench stops ngspice at a clock edge under
 every setting that was tried for both ranges, so the iq rows leave out the logic's own
@@ -212,9 +211,7 @@ take most of it.
 
 ## Curves
 
-The plots below were drawn by tools/plots.py at tt: start-up, ripple and steps from the whole
-run of commit 3d617ba, whose regulation benches hold the netlist that rail_reg keeps, and
-start-up with PG and the model's profile from the whole run of commit 101f56f.
+The plots below were drawn by tools/plots.py at tt from the whole run of commit 30b3f78.
 
 - Start-up from EN in the high range (startup bench). VG rises under BOOST until the
   first DOWN decision, then the loop enters its limit cycle.

@@ -275,10 +275,11 @@ truncation tolerance trtol from 7 to 1, whatever the deck sets for trtol; its lo
 "Reducing trtol to 1 for xspice 'A' devices". A two-resistor test with one adc_bridge on a
 DC node gave 2972 time points against 2416 without it, and the same 2972 without the
 bridge at trtol=1. In the ripple bench at tt the bridges alone gave 23019 time points
-against 10648 with rail_ls only. The clean-clone run of 70f0172 then took 25.5
-CPU-minutes a main run. Fix: main and iq set `.option xtrtol=7`, which keeps ngspice's
+against 10648 with rail_ls only. The clean-clone run of 70f0172, which shared the
+machine with other simulations, took 25.5 CPU-minutes a main run. Fix: main and iq set `.option xtrtol=7`, which keeps ngspice's
 default tolerance for the analog parts; the bridges and the logic integrate nothing.
-Main then took 11 to 13 minutes a corner (main bench, five corners side by side).
+Main then took 11 to 13 minutes a corner (main bench, five corners side by side), and
+10.7 CPU-minutes a run in the clean-clone run of 30b3f78.
 
 ## Regulation benches: ngspice stops once their netlist changes
 Run: the whole sign-off on a clean clone of commit 101f56f, where rail_reg loaded CLK,
