@@ -250,6 +250,15 @@ only. The runs that reached their end with the logic as transistors gave 139.3 a
 uA in the low range (9.7 and 9.8 uA for the supervisor) and 255.2 uA in the high range
 (9.7 uA), within the 150 and 300 uA limits. Listed in signoff/pending.
 
+Since the d_cosim view had run every time at ngspice's lowered tolerance (trtol 1;
+see "Supervisor: event bridges double the run time"), the transistor view was tried
+again at tt on commit e2abd43 with trtol 1, with trtol 1 and reltol 1e-4, and at the
+defaults. The low range stopped under all three (at 12 ns, 125 ns and 876 ns), and so did
+the high range at the defaults (13 ns) and at trtol 1 with reltol 1e-4 (1.93 us, at a
+rising edge of CLK); the high range at trtol 1 alone ran to its end in about 20 minutes,
+with 255.2 uA (9.7 uA for the supervisor). No setting runs both ranges, so the iq bench
+keeps the logic under d_cosim.
+
 ## Supervisor: current over its budget
 Runs: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors; iq bench at tt. Seen:
 rail_ls and rail_ctrl draw 9.8 uA with PG high in the low range (iq bench, tt) and 22 uA
