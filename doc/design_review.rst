@@ -253,10 +253,10 @@ Each finding below was shown by a run at one corner on the first cut.
        configuration beside the whole circuit, and a print of each bench's CPU-minutes.
        The clean-clone run still took 60.8 minutes (398 CPU-minutes for the whole
        circuit, about 1.4 a microsecond of circuit), over the 60 minute ceiling. Later
-       clean-clone runs took 36.6 minutes (3d617ba, before the supervisor) and 47.9
+       clean-clone runs took 36.6 minutes (3d617ba, before the supervisor), 47.9
        minutes (30b3f78, 317 CPU-minutes, with the supervisor's logic under d_cosim in
-       the main and iq benches at ngspice's own truncation tolerance); still over the
-       30 minute aim, open.
+       the main and iq benches at ngspice's own truncation tolerance) and 54.0 minutes
+       (8d58eee, docs only since, same figures); still over the 30 minute aim, open.
      - CI log
    * - F9
      - The sources opened with summaries, named plan findings and steps, held corner

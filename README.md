@@ -108,8 +108,11 @@ of the kit's OpenROAD flow, which signoff labels "configured".
 
 The last whole run (`.ci/run` on a clean clone of 30b3f78, 8 cores, nothing else running)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
-failures are the two rows on the pending list, in 47.9 minutes (2877 s). That is over
-the project's 30 minute aim and over the 37.5 minutes of the run before the supervisor.
+failures are the two rows on the pending list, in 47.9 minutes (2877 s). A second
+clean-clone run, of 8d58eee (docs only since 30b3f78), gave the same figures in 54.0
+minutes (356 CPU-minutes), so the machine's speed moves the time by about a tenth. Both
+are over the project's 30 minute aim and the 37.5 minutes of the run before the
+supervisor.
 The whole circuit used 317 CPU-minutes: dc 93, startup 60, main 54, step 34, reenable
 23, range 23, ripple 15, iq 7; the planted faults added 4.2 minutes after the rows. The
 main bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
