@@ -4,15 +4,22 @@ iq: quiescent current at typical, 1.8 V, 27 C, schematic transistors
 .include benches/stim.inc
 .include spice/rail_top.sp
 
+* Supervisor, logic as the kit's standard-cell transistors
+.subckt rail_sup VOUT VSS CLK UPB BOOST PG
+RWL VOUT VSUP 0.5
+xls VSUP VSS CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl
+CWCKS CKS VSS 10f
+CWUPS UPS VSS 10f
+CWRSTB RSTB VSS 10f
+CWCKOK CKOK VSS 5f
+.ends rail_sup
+
 * The regulator with the array's schematic under its second name
-* The supervisor's logic runs under d_cosim here, as in rail_top. As the kit's standard
-* cells it stopped ngspice at a rising clock edge under every setting tried for both
-* ranges (doc/failures.md), so its share below holds rail_ls and PG's buffer, not the
-* logic's own current.
 .subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE PG
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array_sch
-xsup VOUT VSS CLK UPB BOOST PG rail_sup_cosim
+xsup VOUT VSS CLK UPB BOOST PG rail_sup
 .ends rail_top_sch
 
 * PG is left without its load here: it holds still through the window, and the main
@@ -23,11 +30,11 @@ REN ENS EN 1k
 ILOAD VOUT 0 {iload}
 .include benches/preset.inc
 
-* Keep ngspice's truncation tolerance with the XSPICE bridges
-* With any A device ngspice lowers trtol from 7 to 1, which doubles the time points here.
-* The bridges and the logic integrate nothing, so the analog parts keep the tolerance
-* that the other benches run at.
-.option xtrtol=7
+* Integrate by backward Euler
+* With the standard cells in the circuit, gear's second order stopped ngspice a few ns to
+* 1 us after a clock edge under every setting tried ("timestep too small", doc/failures.md),
+* and the first order ran both ranges to their end. The rows average over 1 us.
+.option maxord=1
 
 * Start the supervisor's logic from reset
 * RG high holds it in reset at the operating point, and its switch clears RG in the first
@@ -78,10 +85,10 @@ let iq_cmp_ua = 1e6*i_cmp
 let iq_clamp_ua = 1e6*i_clp
 let iq_pump_ua = 1e6*i_pmp
 let iq_replica_ua = 1e6*i_rep
-let iq_supervisor_ls_ua = 1e6*i_sup
+let iq_supervisor_ua = 1e6*i_sup
 meas tran pg_min min v(pg) from=2u to=3u
 let pg_window_v = pg_min
-let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua - iq_supervisor_ls_ua
-print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_supervisor_ls_ua iq_r1_and_rest_ua pg_window_v
+let iq_r1_and_rest_ua = idd_quiescent_ua - iq_seq_ua - iq_cmp_ua - iq_clamp_ua - iq_pump_ua - iq_replica_ua - iq_supervisor_ua
+print boost_t0 t_lock_us idd_quiescent_ua iq_seq_ua iq_cmp_ua iq_clamp_ua iq_pump_ua iq_replica_ua iq_supervisor_ua iq_r1_and_rest_ua pg_window_v
 .endc
 .end

@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 VREF = 1.000
 I_LOW, I_MID, I_HIGH = 5e-3, 10e-3, 20e-3
-T_STEP, T_HOLD, T_EDGE = 1.2e-6, 300e-9, 200e-12
+T_STEP, T_HOLD, T_EDGE = 0.8e-6, 300e-9, 200e-12
+T_LEAD = 1.2e-6
 PROFILE_SEED, PROFILE_TIME = 20261223, 1e-3
 PHASES = 12
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -167,10 +168,12 @@ def main():
     quiet.write_text(re.sub(r"(?im)^(\.options?\b.*?)\s+klu\b", r"\1", header))
 
     # Start the transistors' step beside the block runs
+    # The preset reaches the limit cycle within 0.11 us at every corner (preset_lock_step),
+    # so a step at 0.8 us leaves the level before it 0.3 us after 0.4 us of lock.
     t_stop = T_STEP + T_HOLD
     step_job = start(folder, "step", deck("step", header_path, netlist_path, {
         "T_STEP": f"{T_STEP:.4g}", "T_EDGE": f"{T_STEP + T_EDGE:.6g}", "T_STOP": f"{t_stop:.4g}"}))
-    say("step: whole circuit started, 5 to 20 mA at 1.2 us")
+    say(f"step: whole circuit started, 5 to 20 mA at {T_STEP * 1e6:g} us")
 
     # Simulate the output stage and replica on a grid
     say("stage_dc: array, output passives and replica against VG and VS")
@@ -239,10 +242,12 @@ def main():
     # Run the model's loop through the step at phases across its limit cycle
     # The limit cycle's phase at the step is not a property of the design, so the model's
     # minimum is the mean over twelve step times 10 ns apart, and the lowest is kept as well.
+    # The model starts at its DC point and runs 1.2 us before its step, so that its ripple
+    # is read over 0.8 us of limit cycle.
     loop = regulator.Loop(stage, pump, VREF + offset, grid_resistance, c_out)
     minima, droops = [], []
     for k in range(PHASES):
-        when = T_STEP - k * 10e-9
+        when = T_LEAD - k * 10e-9
         t, _, vout = loop.run([0.0, when], [I_LOW, I_HIGH], vg0, when + T_HOLD)
         minima.append(measure.minimum(t, vout, when, when + T_HOLD)[0])
         droops.append(measure.droop(t, vout, when, 300e-9, T_HOLD))

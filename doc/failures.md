@@ -259,6 +259,16 @@ rising edge of CLK); the high range at trtol 1 alone ran to its end in about 20 
 with 255.2 uA (9.7 uA for the supervisor). No setting runs both ranges, so the iq bench
 keeps the logic under d_cosim.
 
+Tried again at tt on commit 8a6ca19, each run to 3 us: gmin 1e-10 (stopped at 0.88 us low
+range and 0.72 us high range), gmin 1e-10 with abstol 1e-10 (13 ns, 76 ns), gmin 1e-10
+with reltol 5e-4 (low range 1.02 us; the high range ran, 255.4 uA), rshunt 1e9 (0.40 us,
+0.16 us) and trapezoidal integration (12 ns, 26 ns). Backward Euler (`.option maxord=1`)
+ran both ranges to their end, by hand and through `signoff sim signoff/rail.toml iq
+--corner tt`, with the same figures: 140.0 uA in the low range (10.0 uA for the
+supervisor) and 254.7 uA in the high range (9.8 uA), in about 34 minutes a run against
+5 with the logic under d_cosim. Fix: the iq bench holds the logic as the kit's standard
+cells again and integrates by backward Euler, with 60 minutes allowed a run.
+
 ## Supervisor: current over its budget
 Runs: supervisor bench at tt, 1.2 V, 50 MHz, logic as transistors; iq bench at tt. Seen:
 rail_ls and rail_ctrl draw 9.8 uA with PG high in the low range (iq bench, tt) and 22 uA
@@ -318,3 +328,19 @@ bench, rerun for that commit, saves no stress nets, so it did not show the fault
 make writes build/stress_reg.inc from the range bench's netlist, and both benches
 include it; the range bench then ran at every corner and both ranges with its stress
 figures (2.47 to 2.94 V).
+
+## Whole circuit: trapezoidal integration stops where gear runs
+Run: the whole sign-off on a clean clone of a trial commit that set `method=trap` for
+every whole-circuit bench (and the dc bench back at trtol 7), to shorten the run, which
+took 45.5 minutes in CI on landing against the 37.5 of the run before the supervisor.
+Seen: five of the first 110 runs stopped with "timestep too small", the trouble named at
+VDD (dc: ff_hot and ss_cold_hv high range, ss_hot low range, one sample each; step at tt,
+high range, at 1.886 us; ripple at ss_cold, low range); the run was stopped there. A run
+of the step bench at tt beside one under gear, on an otherwise idle machine, had looked
+40% faster, but it was the run that had stopped at 1.886 us: per microsecond of circuit
+trap took 52 s against gear's 60 s (9211 time points with 9.2 Newton iterations each,
+against 19112 with 3.9), so it saves about a seventh. The dc bench at tt gave 4332 time
+points against 5933, 38.9 s against 42.7. Not adopted: gear stays, with trtol 10 in the
+dc bench. A capacitance of 50 pF on VDD cleared one of the stops and not the iq bench's
+with the logic as transistors, which moved by 1 ns, so VDD is only the first node that
+ngspice checks, not the cause.
