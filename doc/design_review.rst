@@ -256,7 +256,11 @@ Each finding below was shown by a run at one corner on the first cut.
        clean-clone runs took 36.6 minutes (3d617ba, before the supervisor), 47.9
        minutes (30b3f78, 317 CPU-minutes, with the supervisor's logic under d_cosim in
        the main and iq benches at ngspice's own truncation tolerance) and 54.0 minutes
-       (8d58eee, docs only since, same figures); still over the 30 minute aim, open.
+       (8d58eee, docs only since, same figures). Trapezoidal integration, tried for a
+       seventh less time a microsecond, stopped five runs (doc/failures.md). With the
+       iq bench's logic as transistors under backward Euler (S4), 34 minutes a run, and
+       the model's step at 0.8 us, the clean-clone run of 387c4bf took 65.8 minutes (432
+       CPU-minutes); still over the 30 minute aim, open.
      - CI log
    * - F9
      - The sources opened with summaries, named plan findings and steps, held corner
@@ -309,13 +313,14 @@ with them wired in.
        to 3.5 CPU-minutes, and the main bench from about 7.6 to 16 a corner. The cause is ngspice's, not the bridges': with
        any XSPICE A device it lowers its truncation tolerance trtol from 7 to 1.
      - medium
-     - The supervisor with its logic under d_cosim sits in rail_top, which the main and
-       iq benches use. The benches that measure regulation
+     - The supervisor with its logic under d_cosim sits in rail_top, which the main
+       bench uses; the iq bench holds the logic as transistors (S4). The benches that
+       measure regulation
        use rail_reg, the core and array without the supervisor, since PG does not act
        on the rail and the supervisor's 10 uA is under 1% of the lightest load. With
        its 3 to 8 fF of gates added on CLK, UPB and BOOST, 5 of 80 dc runs stopped
        ngspice (doc/failures.md), so rail_reg keeps the netlist those benches had.
-       The main and iq benches set xtrtol=7, ngspice's own tolerance, since the
+       The main bench sets xtrtol=7, ngspice's own tolerance, since the
        bridges and the logic integrate nothing: main then took 10.7 CPU-minutes a
        corner in the clean-clone run of 30b3f78.
      - CI log (CPU-minutes by bench)
@@ -324,13 +329,12 @@ with them wired in.
        small" near clock edges: the iq bench at the default tolerances, the ls bench at
        four of six corners.
      - medium
-     - The ls and supervisor benches run at reltol 1e-4 with the Sparse solver. No
-       setting held for the iq bench: a pair that ran both ranges stopped again once the
-       deck changed without changing the circuit. The iq bench holds the logic under
-       d_cosim, so its rows leave out the logic's own current (about 7 uA); the runs
-       with the logic as transistors that reached their end stayed within both limits.
-       Open, on the pending list.
-     - ls bench, outside CI; iq_high and iq_low rows (logic under d_cosim)
+     - The ls and supervisor benches run at reltol 1e-4 with the Sparse solver. For the
+       iq bench no tolerance, gmin or rshunt setting held both ranges, and trapezoidal
+       integration stopped at once; backward Euler (maxord 1) runs both ranges to their
+       end, so the iq bench holds the logic as the kit's standard cells, at about 34
+       minutes a run.
+     - ls bench, outside CI; iq_high and iq_low rows (logic as transistors)
    * - S5
      - rail_ls and rail_ctrl draw more than their budget of 8 uA in the low range.
      - medium

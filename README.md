@@ -37,14 +37,15 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
 mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`,
-which calls `make test`, on a clean clone of commit 30b3f78, both configurations). The
+which calls `make test`, on a clean clone of commit 387c4bf, both configurations). The
 bench behind each row is the first part of its figure's name in signoff/rail.toml and
 signoff/array.toml. The source column gives signoff's label. In the
 whole-circuit rows, which it labels schematic, the output array is simulated through its
 lumped extraction
 (layout/lump.py: M1 in four segments, strap resistances from the drawn metal, Magic's
 wiring capacitance) and every other block as schematic transistors with estimated wire
-loads; the supervisor's logic runs under d_cosim in the main and iq benches. The array's
+loads; the supervisor's logic runs under d_cosim in the main bench and as the kit's
+standard-cell transistors in the iq bench. The array's
 own rows (track_dvgs) simulate Magic's full extraction.
 
 <!-- results: written by tools/results_table.py from the last whole sign-off run -->
@@ -58,10 +59,10 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
 | ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
 | startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
-| iq_high | <= 300 uA | 247.7 |  |  |  |  | schematic | met |
-| iq_low | <= 150 uA | 131.6 |  |  |  |  | schematic | met |
+| iq_high | <= 300 uA | 254.7 |  |  |  |  | schematic | met |
+| iq_low | <= 150 uA | 140 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
-| model_agreement | <= 15 mV | 2.673 | 0.7141 | 1.607 | 1.24 | 5.818 | schematic | met |
+| model_agreement | <= 15 mV | 0.5346 | 0.158 | 1.517 | 1.486 | 3.376 | schematic | met |
 | main_tt | <= 120 mV | 65.53 |  |  |  |  | schematic | met |
 | main_corners | <= 120 mV | 65.53 | 61.77 | 76.17 | 64.58 | 65.92 | schematic | met |
 | device_stress | <= 3.3 V | 2.686 | 2.623 | 2.456 | 2.92 | 2.768 | schematic | met |
@@ -106,20 +107,19 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The last whole run (`.ci/run` on a clean clone of 30b3f78, 8 cores, nothing else running)
+The last whole run (`.ci/run` on a clean clone of 387c4bf, 8 cores, nothing else running)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
-failures are the two rows on the pending list, in 47.9 minutes (2877 s). A second
-clean-clone run, of 8d58eee (docs only since 30b3f78), gave the same figures in 54.0
-minutes (356 CPU-minutes), so the machine's speed moves the time by about a tenth. Both
-are over the project's 30 minute aim and the 37.5 minutes of the run before the
-supervisor.
-The whole circuit used 317 CPU-minutes: dc 93, startup 60, main 54, step 34, reenable
-23, range 23, ripple 15, iq 7; the planted faults added 4.2 minutes after the rows. The
+failures are the two rows on the pending list, in 65.8 minutes (3945 s). That is over the
+project's 30 minute aim and the 37.5 minutes of the run before the supervisor: earlier
+clean-clone runs took 47.9 to 54.0 minutes with the supervisor's logic under d_cosim in
+the iq bench, and the iq bench now holds the logic as the kit's standard-cell
+transistors, integrated by backward Euler, at about 34 minutes a run. Its two runs start
+28 minutes into the run, in the rows' order, and end last.
+The whole circuit used 432 CPU-minutes: dc 103, startup 77, iq 67, main 63, step 34,
+reenable 31, range 28, ripple 19; the planted faults added 3.5 minutes after the rows. The
 main bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
 ngspice otherwise lowers its truncation tolerance beside XSPICE devices and doubles the
-time points (10.7 CPU-minutes a main run here, against 25.5 in the clean-clone run of
-70f0172, which shared the machine with other simulations). Every row of the table is met
-but these:
+time points. Every row of the table is met but these:
 
 - range_vin and reenable_vin: VIN reaches 1.61 V at ss_cold_hv when BOOST re-arms,
   against the design's 1.55 V budget, while every device stays within its 3.3 V rating
@@ -130,9 +130,8 @@ but these:
 
 The power-good supervisor (rail_ls, rail_ctrl) is wired into rail_top, and PG is a port:
 in the main bench PG rises 4.1 to 8.6 us after EN and stays high through the load steps at
-every corner. Two of its items stand on the pending list: it draws 9.8 uA in the low range
-against its 8 uA budget, and the iq bench holds its logic under d_cosim rather than as the
-kit's standard-cell transistors, which stop ngspice at a clock edge.
+every corner. With its logic as the kit's standard-cell transistors (iq bench) it draws
+10.0 uA in the low range against its 8 uA budget, which stands on the pending list.
 
 ## Commands
 

@@ -74,7 +74,7 @@ them:
 
 The README's table of results holds every row of the specification and of the project,
 with its limit and the worst figure at each corner, and names its runs. The table below
-comes from the whole run of commit 30b3f78 (`make test` on a clean clone).
+comes from the whole run of commit 387c4bf (`make test` on a clean clone).
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
@@ -96,27 +96,25 @@ The min and max columns are the extremes over the five corners and both ranges.
 ## Quiescent current by block
 
 The currents below were simulated with the iq bench at tt, 1.8 V and 27 C, with the load at
-the floor of each range, in the whole run of commit 30b3f78. The array is its schematic here,
-since the quiescent-current rows are judged on schematic transistors. Each block's share is
-the current in its VDD feed, except for the replica, where it is the drain current of M2.
-The last row holds R1 and leakage.
+the floor of each range, in the whole run of commit 387c4bf. The array is its schematic here,
+since the quiescent-current rows are judged on schematic transistors, and the supervisor's
+logic is the kit's standard-cell transistors, integrated by backward Euler (see
+Supervisor). Each block's share is the current in its VDD feed, except for the replica,
+where it is the drain current of M2. The last row holds R1 and leakage.
 
 | block | high range, uA | low range, uA |
 |---|---|---|
-| rail_seq (clock buffer, phases, BOOST counter) | 25.8 | 25.7 |
-| rail_pump drivers | 24.8 | 15.1 |
-| rail_cmp with its preamplifier | 20.6 | 20.3 |
-| rail_clamp, with the pump charge drawn through it | 80.5 | 44.8 |
+| rail_seq (clock buffer, phases, BOOST counter) | 25.9 | 25.9 |
+| rail_pump drivers | 24.6 | 15.0 |
+| rail_cmp with its preamplifier | 20.5 | 20.4 |
+| rail_clamp, with the pump charge drawn through it | 79.9 | 44.9 |
 | replica branch (M2) | 53.5 | 13.4 |
-| supervisor's VOUT feed: rail_ls and PG's buffer, logic under d_cosim | 2.1 | 2.0 |
-| R1 and the rest | 40.5 | 10.3 |
-| total (iq_high, iq_low) | 247.7 | 131.6 |
+| supervisor's VOUT feed: rail_ls and rail_ctrl | 9.8 | 10.0 |
+| R1 and the rest | 40.6 | 10.5 |
+| total (iq_high, iq_low) | 254.7 | 140.0 |
 
 The supervisor draws from VOUT and so from VDD; its share is the current in its VOUT
-feed. In this run its logic is event-driven and draws nothing, so the row holds rail_ls
-and PG's buffer only. With the logic as the kit's standard-cell transistors the supervisor
-drew 9.7 uA (high range) and 9.8 uA (low range), and the totals were 255.2 and 139.9 uA,
-in iq runs at tt outside CI that reached their end (see Supervisor, and signoff/pending).
+feed. PG is left unloaded in this bench, since it holds still through the window.
 
 ## Model
 
@@ -137,8 +135,10 @@ a cycle and lands a packet on each clock edge. The noise figure is an estimate f
 of the output stage with VG held, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
-The figures below come from the model bench in the whole run of commit 3d617ba (`make test`
-on a clean clone), and the whole run of commit 30b3f78 gave the same figures. The transistor column is the whole circuit with the array's lumped
+The figures below come from the model bench in the whole run of commit 387c4bf (`make test`
+on a clean clone), where the transistors' step comes 0.8 us after the preset; the model's
+own rows are the same as in the runs of 3d617ba and 30b3f78, whose step came at 1.2 us.
+The transistor rows are the whole circuit with the array's lumped
 extraction. The DC error's worst case is the systematic error plus three sigma of the
 mismatch terms, at 10 mA in the high range. The profile holds steps between 5 and 20 mA
 with 200 ps edges for 1 ms of loop time (seed 20261223).
@@ -146,8 +146,8 @@ with 200 ps edges for 1 ms of loop time (seed 20261223).
 | figure | tt | ss_cold | ss_hot | ss_cold_hv | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
 | minimum after the 5 to 20 mA step, model | 1.133 | 1.139 | 1.122 | 1.137 | 1.137 | V | model |
-| minimum after the 5 to 20 mA step, transistors | 1.136 | 1.138 | 1.124 | 1.138 | 1.131 | V | schematic with lumped array |
-| difference (model_agreement, at most 15) | 2.7 | 0.7 | 1.6 | 1.2 | 5.8 | mV | model against schematic |
+| minimum after the 5 to 20 mA step, transistors | 1.134 | 1.139 | 1.124 | 1.135 | 1.134 | V | schematic with lumped array |
+| difference (model_agreement, at most 15) | 0.5 | 0.2 | 1.5 | 1.5 | 3.4 | mV | model against schematic |
 | DC output at 10 mA | 1.200 | 1.198 | 1.196 | 1.198 | 1.205 | V | model |
 | DC error sigma from mismatch | 2.82 | 2.83 | 2.92 | 2.78 | 2.82 | mV | model |
 | DC error, worst case (model_dc_band, at most 35) | 8.5 | 10.9 | 13.1 | 10.7 | 13.9 | mV | model |
@@ -184,15 +184,15 @@ forces UP, so PG falls after 16 cycles, and VOUT then falls with it.
 | logic reset after BOOST rises | 542 | 881 | 2080 | ns | schematic, ls bench, as above |
 | reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | 1.198 | | V | schematic, ls bench, as above (VOUT 1.08 to 1.32 V) |
 | rail_ls current, its own | 0.17 | 0.25 | 0.34 | uA | schematic, ls bench, as above |
-| rail_ls and rail_ctrl, PG high, low range | | 9.8 | | uA | schematic, logic as transistors, iq bench at tt, runs outside CI (doc/failures.md) |
-| rail_ls and rail_ctrl, PG high, high range | | 9.7 | | uA | schematic, logic as transistors, iq bench at tt, runs outside CI (doc/failures.md) |
+| rail_ls and rail_ctrl, PG high, low range | | 10.0 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 387c4bf |
+| rail_ls and rail_ctrl, PG high, high range | | 9.8 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 387c4bf |
 | logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
 | worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
 | worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
 
-The main bench's PG figures come from the whole run of commit 30b3f78. The ls and supervisor
+The main bench's PG figures come from the whole run of commit 387c4bf. The ls and supervisor
 bench figures come from `make supervisor` runs outside CI (signoff sim of
 benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
 bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
@@ -200,18 +200,18 @@ startup and the model's step) hold the core and array without the supervisor (ra
 PG does not act on the rail, and these benches keep the netlist that ran whole at every
 corner before the supervisor, so the supervisor's 3 to 8 fF of gates on CLK, UPB and
 BOOST are left out there.
-The main and iq benches hold the supervisor with its logic under d_cosim. With the logic
-as the kit's standard-cell transistors, the iq bench stops ngspice at a clock edge under
-every setting that was tried for both ranges, so the iq rows leave out the logic's own
-current; the two runs with transistors that reached their end are the figures above.
+The main bench holds the supervisor with its logic under d_cosim. The iq bench holds the
+logic as the kit's standard-cell transistors and integrates by backward Euler: under
+ngspice's default second order, and under every tolerance setting tried, the cells' clock
+edges stopped the run ("timestep too small"), which doc/failures.md records.
 
-The supervisor draws 9.8 uA in the low range against its 8 uA budget, which is on the
+The supervisor draws 10.0 uA in the low range against its 8 uA budget, which is on the
 pending list: the logic's clock pins and the run counter, which must see every decision,
 take most of it.
 
 ## Curves
 
-The plots below were drawn by tools/plots.py at tt from the whole run of commit 30b3f78.
+The plots below were drawn by tools/plots.py at tt from the whole run of commit 387c4bf.
 
 - Start-up from EN in the high range (startup bench). VG rises under BOOST until the
   first DOWN decision, then the loop enters its limit cycle.

@@ -281,6 +281,14 @@ falling-edge clock. The run counter must see every
 decision, so its two low bits, the latch and the clock gates switch at 50 MHz. Not mended;
 on the pending list with its best figure.
 
+A breakdown by cell (supervisor bench at tt with a 0 V source in each cell's supply, on
+commit 8a6ca19; 9.2 uA in all with PG high): the two low run bits' flip-flops 1.9 and 1.5
+uA, the XOR 0.8 uA, four more gates (an inverter, a NOR2, an A21OI and a NAND3B) 0.8 uA
+together, the other 34 instrumented cells 0.05 uA; the rest,
+about 4.1 uA, is the latch, the two clock gates (not instrumented), rail_ls and the charge
+into CKS's wires and pins. The iq bench with the logic as transistors (whole run of 387c4bf) gives
+10.0 uA in the low range and 9.8 uA in the high range.
+
 ## Supervisor: event bridges double the run time
 Run: ripple bench at tt, high range, with the supervisor in rail_top (a trial). Seen: 3.6
 CPU-minutes against 1.5 without the supervisor, 1.9 with rail_ls alone, 3.5 with the logic
