@@ -202,8 +202,8 @@ corner before the supervisor, so the supervisor's 3 to 8 fF of gates on CLK, UPB
 BOOST are left out there.
 The main bench holds the supervisor with its logic under d_cosim. The iq bench holds the
 logic as the kit's standard-cell transistors and integrates by backward Euler: under
-ngspice's default second order, and under every tolerance setting tried, the cells' clock
-edges stopped the run ("timestep too small"), which doc/failures.md records.
+ngspice's default second order, and under every tolerance setting tried, ngspice stopped
+one range or the other with "timestep too small", as doc/failures.md records.
 
 The supervisor draws 10.0 uA in the low range against its 8 uA budget, which is on the
 pending list: the logic's clock pins and the run counter, which must see every decision,
