@@ -341,3 +341,71 @@ with them wired in.
      - Not fixed (doc/failures.md): the logic's clock pins and its run counter take most
        of it. Listed in signoff/pending with its best figure.
      - iq bench (iq_supervisor_ua)
+
+Review of the landed regulator, the supervisor's modes
+------------------------------------------------------
+
+Each finding below was shown by a run at one corner on commit 0eb05a8 (rail_top, logic
+under d_cosim, PG loaded as in the main bench). None is fixed in this version: each
+stands in signoff/pending with the rows that will cover it, and the datasheet's
+Supervisor section states PG's behaviour as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F11
+     - PG falls at every RANGE change while the rail regulates. RANGE high to low at
+       5 mA, tt: 31 DOWN decisions in a row, PG low from 2.087 to 3.667 us with VOUT at
+       1.169 to 1.225 V throughout (37 decisions at ff_hot); low to high at tt: 16 UP
+       decisions, PG low from 2.067 to 3.347 us. The ranges' settled VG differ by 45 to
+       64 mV at 1.7 to 1.8 mV a decision, so the 16-decision rule trips at every corner,
+       and PG returns 1.55 to 1.87 us after the edge, later than the 1.0 us the RANGE
+       protocol allows.
+     - high
+     - Open. RANGE into the VOUT domain in rail_ls; the run rule blanked for 64 cycles
+       after each RANGE edge (37 decisions at ff_hot); the fall count set by the longest
+       legitimate run in each range (a 30 mV supply kick in the low range needs 18 to
+       19), not the shortest.
+     - none yet; planned: range bench on rail_top (PG drops, both directions, every
+       corner) and ctrl_bench with RANGE edges
+   * - F12
+     - EN falling at 5 mA, tt: VOUT is below 1.08 V 79 ns after the edge, and PG stays
+       above 0.6 V for another 210 ns, until VOUT is 0.72 V. PG waits for the 16th forced
+       UP decision, and the BOOST reset filter needs 0.54 to 2.1 us. The logic meanwhile
+       runs below the flow's 1.08 V corner.
+     - high
+     - Open. EN into the VOUT domain in rail_ls, resetting the logic at once.
+     - none yet; planned: a bench on rail_top with EN falling under 20 mA and 1.25 mA
+       (PG below half of VOUT before VOUT crosses 1.08 V, as a lead in ns)
+   * - F18
+     - The regulation benches hold rail_reg, which leaves the supervisor out, because
+       its 3 to 8 fF of gate load moved ngspice's "timestep too small" stops into 5 of
+       the dc bench's 80 runs; that is what hid F11 and F12. The iq bench integrates the
+       logic's transistors by backward Euler at 34 minutes a run, the dc bench sets trtol
+       10, and no setting held from one netlist to the next, so the cause is not found.
+     - medium
+     - Open. The cause is to be found (a node with no capacitance, such as a standard
+       cell's internal stack node or a supply fed through a pure resistance, a model
+       discontinuity, or an option) and mended in the circuit or the bench; then one set
+       of simulator options for every whole-circuit bench, and the supervisor's load in
+       every bench.
+     - none yet
+   * - F19
+     - The flow routes 51 cells re-synthesised from the RTL, while the transistor view,
+       the d_cosim view and the gate-level benches use the project's own 44-cell netlist,
+       and nothing ties the two. qual_clk is cut to a runt of about 0.23 ns at the fast
+       corner when PG rises, since pg changes while the plain gate is open. rst_n is
+       released after clk's rising edge, not on the falling edge the SDC assumes, about
+       6 ns before the next edge at tt. The buffer on PG exists only in the d_cosim
+       wrapper.
+     - low
+     - Open. Every view from the flow's routed netlist; the kit's integrated clock gate
+       or no gating; reset release synchronised to the clock; PG's buffer in the logic's
+       own netlist.
+     - none yet
