@@ -352,3 +352,34 @@ points against 5933, 38.9 s against 42.7. Not adopted: gear stays, with trtol 10
 dc bench. A capacitance of 50 pF on VDD cleared one of the stops and not the iq bench's
 with the logic as transistors, which moved by 1 ns, so VDD is only the first node that
 ngspice checks, not the cause.
+
+## Whole circuit: the time step fails on a NaN, not on VDD
+Runs: the iq bench at tt, low range, with `.option maxord=1` removed (through `signoff
+sim` and then by hand); the dc bench at ff_hot without trtol 10, both ranges with their
+mismatch samples (`signoff sim signoff/rail.toml dc --corner ff_hot -j 3`). Seen: the iq
+bench stopped at 0.876 us. The dc bench stopped at samples 5 and 7 of the low range (0.726
+and 0.586 us) and gave 1.197 to 1.214 V in its other 16 runs, 14.3 CPU-minutes for all 18
+(about 0.8 a microsecond). Every stop named node vdd at a time step of 1.25e-21 s, a fixed
+delay after a CLK edge (0.70 to 0.73 ns at tt, 1.15 ns at ff_hot), while the sequencer's
+phases and the pump's gate drivers switch. Rerun by hand with `set ngdebug` and `.option
+noopiter` (so that the operating point's own warnings do not use up ngspice's limit of
+ten), sample 5 printed "non-convergence, node vdd is nan" at the stop. The Newton solution
+had become NaN, and every retry down to the smallest step failed. vdd is only the first
+node that ngspice checks after the source node. Cause: not found. Some device evaluation
+returns NaN. No node without capacitance was found: the kit's cell netlists give every lv
+device its junction areas, and the supply and block feeds end on device junctions. The
+operating point's first Newton iteration gives NaN as well, with any one block left out
+and with only the array, the sequencer or the pump beside rail_out, while one hv inverter
+or one device alone does not, so that NaN was not traced to a device either. Not mended:
+the iq bench keeps backward Euler and the dc bench trtol 10.
+
+## iq bench: capacitance on the logic and the supply only moved the stop
+Runs: the iq bench at tt, low range, under gear, by hand, with added loads. Seen: 50 fF
+from the logic's supply (VSUP) to VSS stopped it at 0.956 us and 100 fF at 0.636 us. The
+50 fF with 200 fF on each of the core's five supply feeds stopped at 0.876 us, the time of
+the unchanged deck. 0.2 fF on every internal node of the kit's cells stopped it at 0.166
+us, and at 0.196 us with the 100 fF as well. The supply as an SoC grid (1 nH and 50 mOhm
+to a 1 nF grid capacitance, 0.2 Ohm to the pin, 20 pF on VDD), added to the 50 fF and the
+feeds' 200 fF, stopped it at 12 ns, naming the node between the inductance and its
+resistance. Cause: as in the entry above, the stop is a NaN in the Newton solution, and
+these loads only change which clock edge meets it. Fix: none of these loads was kept.
