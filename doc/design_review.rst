@@ -390,11 +390,12 @@ Supervisor section states PG's behaviour as it is.
        logic's transistors by backward Euler at 34 minutes a run, the dc bench sets trtol
        10, and no setting held from one netlist to the next, so the cause is not found.
      - medium
-     - Open. The cause is to be found (a node with no capacitance, such as a standard
-       cell's internal stack node or a supply fed through a pure resistance, a model
-       discontinuity, or an option) and mended in the circuit or the bench; then one set
-       of simulator options for every whole-circuit bench, and the supervisor's load in
-       every bench.
+     - Open. Runs at tt and ff_hot show every stop as a NaN in the Newton solution a
+       fixed delay after a CLK edge (vdd is only the first node that ngspice checks);
+       no node without capacitance was found, and added loads on the logic, the feeds
+       and the supply only moved the stop (doc/failures.md). The device whose evaluation
+       returns NaN is still to be found and mended; then one set of simulator options for
+       every whole-circuit bench, and the supervisor's load in every bench.
      - none yet
    * - F19
      - The flow routes 51 cells re-synthesised from the RTL, while the transistor view,
