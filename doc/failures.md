@@ -383,3 +383,16 @@ to a 1 nF grid capacitance, 0.2 Ohm to the pin, 20 pF on VDD), added to the 50 f
 feeds' 200 fF, stopped it at 12 ns, naming the node between the inductance and its
 resistance. Cause: as in the entry above, the stop is a NaN in the Newton solution, and
 these loads only change which clock edge meets it. Fix: none of these loads was kept.
+
+## Whole circuit: a 0.1 ns step limit ran the dc stops, not the iq bench's low range
+Runs: the dc bench at ff_hot, low range, samples 5 and 7, by hand, with itl4 50, and with
+the maximum step (the tran line's fourth field) at 0.1 ns instead of 1 ns; the iq bench at
+tt under gear with the same limit. Seen: itl4 50 stopped sample 5 at the same 0.726 us, so
+more Newton iterations do not recover once the solution is NaN. With the 0.1 ns limit
+samples 5 and 7 ran to their end (1.2029 and 1.1992 V) and sample 3 gave 1.2144 V against
+1.2143 V at 1 ns, in about 72 s a run against 48 s. The iq bench's low range stopped at
+1.248 us, after 5.2 CPU-minutes. Its high range ran to its end in 11.0 CPU-minutes, with
+254.5 uA (9.6 uA for the supervisor) against 254.7 uA by backward Euler. Cause: a shorter
+step avoids the Newton iteration that diverges across the clock edge in the dc bench, but
+not in every run of the iq bench. Fix: not adopted, because it is a per-bench setting that
+costs half as much time again and does not run the iq bench.
