@@ -303,7 +303,7 @@ truncation tolerance trtol from 7 to 1, whatever the deck sets for trtol; its lo
 DC node gave 2972 time points against 2416 without it, and the same 2972 without the
 bridge at trtol=1. In the ripple bench at tt the bridges alone gave 23019 time points
 against 10648 with rail_ls only. The clean-clone run of 70f0172, which shared the
-machine with other simulations, took 25.5 CPU-minutes a main run. Fix: main and iq set `.option xtrtol=7`, which keeps ngspice's
+machine with other simulations, took 25.5 CPU-minutes a main run. Fix: main (and iq, while it held the logic under d_cosim) set `.option xtrtol=7`, which keeps ngspice's
 default tolerance for the analog parts; the bridges and the logic integrate nothing.
 Main then took 11 to 13 minutes a corner (main bench, five corners side by side), and
 10.7 CPU-minutes a run in the clean-clone run of 30b3f78.
