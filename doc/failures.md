@@ -396,3 +396,100 @@ samples 5 and 7 ran to their end (1.2029 and 1.1992 V) and sample 3 gave 1.2144 
 step avoids the Newton iteration that diverges across the clock edge in the dc bench, but
 not in every run of the iq bench. Fix: not adopted, because it is a per-bench setting that
 costs half as much time again and does not run the iq bench.
+
+## Whole circuit: the NaN step falls on the sequencer's phase pair
+Runs: the dc bench at ff_hot, low range, sample 5, without trtol 10, by hand, saving P1,
+P2, the pump's Q1 and Q2 and the comparator's UP and UPB. The same deck was then run with
+2 fF more on P1 and on P2 only (CWP1 and CWP2 at 37 fF), and with 2 fF more on CKC only.
+Seen: the unchanged deck stopped at 0.726 us. At its last accepted point P1 was rising
+through 1.50 V, P2 had begun to fall (1.80 V) and Q2 was falling through 1.06 V, while UP
+and UPB were still. The steps there were 0.07 to 0.12 ns. With 2 fF more on P1 and P2 the
+run stopped at 0.326 us, 20 clock cycles earlier, at the same point of the edge (P1 at
+1.48 V, P2 at 1.81 V, Q2 at 1.11 V). With 2 fF more on CKC it ran to its end with 1.20287
+V, the figure of the run at trtol 10. Both stops end at a step of 1.25e-21 s on "timestep
+too small". ngspice prints at most ten NaN warnings, and the operating point's first
+Newton iterations use them all (with `.option noopiter` as well), so the transient showed
+only the stop.
+Cause: the stop falls where the NAND pair that makes P1 and P2 regenerates and drives the
+pump's NOR, and only the step sequence at that edge decides whether it is met. This fits
+the regenerative-stage singularity: for a step near 0.1 ns, C/h of these nodes is close to
+the pair's gm, so the Newton step can overshoot to a voltage at which the PSP model gives
+NaN. The retries point to the poisoned restart. At 1.25e-21 s, C/h dominates every node and
+Newton from the last accepted point would converge, so the retries must start from the
+diverged iterate that ngspice's OSDI load keeps.
+Fix: none in the netlist. The loads that move the edge only move the stop.
+
+## Whole circuit: gear with reltol 1e-4 stops the iq bench's low range
+Runs: the decks that `signoff sim` wrote, by hand, with `reltol=1e-4` added to the [spice]
+options, dc's trtol 10 and iq's maxord 1 removed, and the tran lines unchanged. The
+figures are set against the present settings (gear with trtol 10 for dc, backward Euler
+for iq, 140.0 and 254.7 uA in about 34 minutes a run).
+
+| bench | corner | range | sample | present | reltol 1e-4 |
+|---|---|---|---|---|---|
+| dc | ff_hot | low | 5 | 1.202871 V | 1.202916 V, 111 s |
+| dc | ff_hot | low | 7 | 1.199210 V | 1.199312 V, 122 s |
+| dc | tt | low | none | 1.199132 V, 51 s | 1.199248 V, 132 s |
+| iq | tt | low | none | 140.0 uA | stopped at 1.965 us, 876 s |
+| iq | tt | high | none | 254.7 uA | not at its end after 1289 s, stopped by hand |
+
+Seen: the dc stops ran, at 2.2 to 2.6 times the 51 s of the tt run at trtol 10, and two
+of the three figures moved by 0.10 and 0.12 mV. The iq bench's low range stopped on
+"timestep too small" at 1.965 us, naming node clk. Cause: the smaller tolerance only
+moves the iteration that diverges. Fix: not adopted.
+
+## Whole circuit: a 0.1 ns step limit with reltol 1e-4
+Runs: as for reltol 1e-4 alone, with the maximum step (the tran line's fourth field) at
+0.1 ns as well.
+
+| bench | corner | range | sample | present | 0.1 ns, reltol 1e-4 |
+|---|---|---|---|---|---|
+| dc | ff_hot | low | 5 | 1.202871 V | 1.202902 V, 149 s |
+| dc | ff_hot | low | 7 | 1.199210 V | 1.199178 V, 175 s |
+| dc | tt | low | none | 1.199132 V, 51 s | 1.199224 V, 182 s |
+| iq | tt | low | none | 140.0 uA | 139.6 uA (9.8 uA for the supervisor), 1659 s |
+| iq | tt | high | none | 254.7 uA | not at its end after 963 s, stopped by hand |
+
+Seen: every dc run and the iq bench's low range reached their end (the high range was not
+run to its end), and every dc figure is
+within 0.1 mV of the present one. A dc run costs 3.6 times the run at trtol 10. Cause: the
+shorter step keeps the phase pair's edge away from the steps that diverge, and the smaller
+tolerance does the same in the iq bench's low range, where the limit alone had stopped at
+1.248 us. Fix: not adopted. With the whole circuit at 1.05 to 1.16 CPU-minutes a
+microsecond, one shared option that makes a dc run 3.6 times dearer takes the 80 dc runs
+alone from about 68 to about 245 CPU-minutes, and the other whole-circuit benches would
+take it as well, against a whole run that must stay within 372 CPU-minutes.
+
+## Whole circuit: a 50 ps step limit under gear
+Runs: as above, with the maximum step at 50 ps and ngspice's default tolerances (reltol
+1e-3, trtol 7).
+
+| bench | corner | range | sample | present | 50 ps |
+|---|---|---|---|---|---|
+| dc | ff_hot | low | 5 | 1.202871 V | 1.202944 V, 142 s |
+| dc | ff_hot | low | 7 | 1.199210 V | 1.199178 V, 125 s |
+| dc | tt | low | none | 1.199132 V, 51 s | 1.199212 V, 138 s |
+| iq | tt | low | none | 140.0 uA | 140.1 uA (9.9 uA for the supervisor), 1308 s |
+| iq | tt | high | none | 254.7 uA | not at its end after 756 s, stopped by hand |
+
+Seen: the dc runs reached their end within 0.1 mV of the present figures at 2.7 times
+the cost of a run at trtol 10, and the iq bench's low range ran as well (the high range
+was not run to its end), at about two
+thirds of a backward-Euler run. Cause: as with the 0.1 ns limit, the step stays short
+through the phase pair's edge. Fix: not adopted, for the cost, as with the 0.1 ns limit.
+
+## Whole circuit: backward Euler for every bench
+Runs: as above, with `maxord=1` in the [spice] options and the tran lines unchanged.
+
+| bench | corner | range | sample | present | maxord 1 |
+|---|---|---|---|---|---|
+| dc | ff_hot | low | 5 | 1.202871 V | 1.202923 V, 222 s |
+| dc | ff_hot | low | 7 | 1.199210 V | 1.199333 V, 214 s |
+| dc | tt | low | none | 1.199132 V, 51 s | 1.199379 V, 238 s |
+
+Seen: the dc runs reached their end at 4.2 to 4.7 times the cost of a run at trtol 10,
+and two of the three figures moved by 0.12 and 0.25 mV, beyond the 0.1 mV that the
+other settings agree within. The iq bench already integrates by backward Euler and runs
+both ranges at about 34 minutes a run. Cause: backward Euler is first order and takes more,
+shorter steps for the same truncation error. The shift was not traced. Fix:
+not adopted, for the cost and the shifted figures.
