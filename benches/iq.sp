@@ -5,9 +5,9 @@ iq: quiescent current at typical, 1.8 V, 27 C, schematic transistors
 .include spice/rail_top.sp
 
 * Supervisor, logic as the kit's standard-cell transistors
-.subckt rail_sup VOUT VSS CLK UPB BOOST PG
+.subckt rail_sup VOUT VSS CLK UPB BOOST EN PG
 RWL VOUT VSUP 0.5
-xls VSUP VSS CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xls VSUP VSS CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
 xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl
 CWCKS CKS VSS 10f
 CWUPS UPS VSS 10f
@@ -19,7 +19,7 @@ CWCKOK CKOK VSS 5f
 .subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE PG
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array_sch
-xsup VOUT VSS CLK UPB BOOST PG rail_sup
+xsup VOUT VSS CLK UPB BOOST EN PG rail_sup
 .ends rail_top_sch
 
 * PG is left without its load here: it holds still through the window, and the main

@@ -300,7 +300,7 @@ with them wired in.
        step's BOOST lasts at most 8 cycles before its run reaches 16, which drops PG by
        the lost-regulation rule anyway; the start-up and EN-low boosts last microseconds.
        The node's capacitor ties it to VOUT, so the logic comes up in reset with the rail.
-     - main_pg_hold row; ls bench (rstb_short_v, t_reset_ns), outside CI
+     - main_pg_hold row; ls_filter_min and ls_filter_max rows (ls bench, every corner)
    * - S2
      - The main bench's load steps began at 8.0 us, before PG had qualified at ss_cold
        and ss_hot (8.6 us), so a hold check there would have passed without testing.
@@ -346,9 +346,9 @@ Review of the landed regulator, the supervisor's modes
 ------------------------------------------------------
 
 Each finding below was shown by a run at one corner on commit 0eb05a8 (rail_top, logic
-under d_cosim, PG loaded as in the main bench). None is fixed in this version: each
-stands in signoff/pending with the rows that will cover it, and the datasheet's
-Supervisor section states PG's behaviour as it is.
+under d_cosim, PG loaded as in the main bench). F12 is fixed in rail_ls at block level;
+the others stand in signoff/pending with the rows that will cover them, and the
+datasheet's Supervisor section states PG's behaviour as it is.
 
 .. list-table::
    :header-rows: 1
@@ -368,21 +368,27 @@ Supervisor section states PG's behaviour as it is.
        and PG returns 1.55 to 1.87 us after the edge, later than the 1.0 us the RANGE
        protocol allows.
      - high
-     - Open. RANGE into the VOUT domain in rail_ls; the run rule blanked for 64 cycles
-       after each RANGE edge (37 decisions at ff_hot); the fall count set by the longest
-       legitimate run in each range (a 30 mV supply kick in the low range needs 18 to
-       19), not the shortest.
-     - none yet; planned: range bench on rail_top (PG drops, both directions, every
-       corner) and ctrl_bench with RANGE edges
+     - Open. A first fix (RANGE into the VOUT domain in rail_ls, the run rule blanked
+       for 64 cycles after each RANGE edge, fall count 32) was built and run on rail_top
+       at every corner but not landed: PG still fell at ss_cold and ss_hot after a high
+       to low change, where the loop takes 67 and 76 DOWN decisions at 1.62 V, and the
+       logic drew 18.1 uA (doc/failures.md). The blanking must cover the 1.62 V corners
+       with margin, at a current within the budget.
+     - none yet; the range bench on rail_top with PG drops and ctrl_bench with RANGE
+       edges were run with the first fix, outside CI
    * - F12
      - EN falling at 5 mA, tt: VOUT is below 1.08 V 79 ns after the edge, and PG stays
        above 0.6 V for another 210 ns, until VOUT is 0.72 V. PG waits for the 16th forced
        UP decision, and the BOOST reset filter needs 0.54 to 2.1 us. The logic meanwhile
        runs below the flow's 1.08 V corner.
      - high
-     - Open. EN into the VOUT domain in rail_ls, resetting the logic at once.
-     - none yet; planned: a bench on rail_top with EN falling under 20 mA and 1.25 mA
-       (PG below half of VOUT before VOUT crosses 1.08 V, as a lead in ns)
+     - rail_ls shifts EN into the VOUT domain, and its reset output is a NOR of the
+       filter node and EN's inverted level, so EN low asserts the logic's reset within
+       2 ns and the logic clears PG asynchronously.
+     - ls_en_reset row (ls bench, every corner, both ends of the rail's window) and
+       ctrl_bench (PG cleared by the reset). The whole-circuit lead is not a row yet:
+       with the first fix of F11 it was 35 to 89 ns under 20 mA at every corner,
+       outside CI
    * - F18
      - The regulation benches hold rail_reg, which leaves the supervisor out, because
        its 3 to 8 fF of gate load moved ngspice's "timestep too small" stops into 5 of
@@ -390,12 +396,15 @@ Supervisor section states PG's behaviour as it is.
        logic's transistors by backward Euler at 34 minutes a run, the dc bench sets trtol
        10, and no setting held from one netlist to the next, so the cause is not found.
      - medium
-     - Open. Runs at tt and ff_hot show every stop as a NaN in the Newton solution a
-       fixed delay after a CLK edge (vdd is only the first node that ngspice checks);
-       no node without capacitance was found, and added loads on the logic, the feeds
-       and the supply only moved the stop (doc/failures.md). The device whose evaluation
-       returns NaN is still to be found and mended; then one set of simulator options for
-       every whole-circuit bench, and the supervisor's load in every bench.
+     - Open, cause found. Every stop is a NaN in the Newton solution. The kit's PSP103
+       has no Newton voltage limiting under OSDI, so an iteration that overshoots, where
+       rail_seq's phase pair regenerates at a step near 0.1 ns, reaches voltages at which
+       the model returns NaN, and ngspice retries each smaller step from that iterate,
+       so no retry recovers. Node damping or a nodeset at the solution removes the NaN at
+       the operating point. Four shared settings were tried: a 0.1 ns or 50 ps step limit
+       runs every tried case but the iq bench's high range (not run to its end), at 2.7
+       to 3.6 times the cost of a dc run (doc/failures.md), which the whole run cannot
+       carry. No setting is adopted.
      - none yet
    * - F19
      - The flow routes 51 cells re-synthesised from the RTL, while the transistor view,
@@ -406,7 +415,8 @@ Supervisor section states PG's behaviour as it is.
        6 ns before the next edge at tt. The buffer on PG exists only in the d_cosim
        wrapper.
      - low
-     - Open. Every view from the flow's routed netlist; the kit's integrated clock gate
-       or no gating; reset release synchronised to the clock; PG's buffer in the logic's
-       own netlist.
+     - Open. Built with the first fix of F11 (every view from the routed netlist, four
+       sg13g2_lgcp_1, a two-stage reset synchroniser, PG's buffer kept through the flow)
+       and not landed with it: its transistor view did not finish the iq bench's high
+       range in 60 minutes.
      - none yet

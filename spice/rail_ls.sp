@@ -1,6 +1,6 @@
 * Supervisor level shifters, clock detector and reset filter
 
-.subckt rail_ls VOUT VSS CLK UPB BOOST CKS UPS RSTB CKOK
+.subckt rail_ls VOUT VSS CLK UPB BOOST EN CKS UPS RSTB CKOK
 
 * Shift the clock into the VOUT domain
 XKN CKS CLK VSS VSS sg13_hv_nmos w=1u l=0.45u      $ CKS falls 0.15 ns after CLK rises
@@ -12,7 +12,11 @@ XUP UPS UPB VOUT VOUT sg13_hv_pmos w=1u l=0.4u
 XBN BSTB BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ drives two gates only
 XBP BSTB BOOST VOUT VOUT sg13_hv_pmos w=1u l=0.4u
 
-* Hold the logic in reset once BOOST has stayed high for 0.5 us or more
+* Shift EN
+XEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ two gates of the reset stage
+XEP ENB EN VOUT VOUT sg13_hv_pmos w=1u l=0.4u
+
+* Hold the logic in reset once BOOST has stayed high for 0.58 us or more
 * A load step re-arms BOOST for at most 8 cycles (160 ns) before its run of UP decisions
 * would reach 16 and drop PG anyway, so it does not reset the logic. RG rises through a
 * starved source and falls at once, so the reset ends with BOOST. CRG ties RG to VOUT, so
@@ -22,9 +26,15 @@ XRA2 RA2 VSS RA1 VOUT sg13_hv_pmos w=0.3u l=6.5u
 XRA3 RA3 VSS RA2 VOUT sg13_hv_pmos w=0.3u l=6.5u
 XRA4 RG VSS RA3 VOUT sg13_hv_pmos w=0.3u l=6.5u
 XRN RG BSTB VSS VSS sg13_hv_nmos w=0.3u l=0.45u      $ clears RG within a nanosecond
-XCRG RG VOUT cap_cmim w=6.3u l=6.3u                  $ 60 fF: trip 0.54 us (ff_hot, 1.32 V) to 2.1 us (ss_cold, 1.08 V)
+XCRG RG VOUT cap_cmim w=6.3u l=6.3u                  $ 60 fF: trip 0.58 us (ff_hot, 1.32 V) to 2.16 us (ss_cold, 1.08 V)
+
+* Reset on RG high or EN low
+* EN low asserts the reset one stage after its shifter, so PG falls before VOUT leaves the
+* window. A short EN pulse releases the reset as EN rises, asynchronously, as BOOST's fall does.
 XTN RSTB RG VSS VSS sg13_hv_nmos w=0.3u l=1u         $ long, against crossing current on RG's slow rise
-XTP RSTB RG VOUT VOUT sg13_hv_pmos w=0.6u l=1u       $ releases six RESET_B pins (28 fF) in about 2 ns
+XTP RT RG VOUT VOUT sg13_hv_pmos w=1.2u l=1u         $ doubled for XTQ in series, releases six RESET_B pins (28 fF)
+XTQ RSTB ENB RT VOUT sg13_hv_pmos w=1.2u l=0.4u      $ off while EN is low
+XTE RSTB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u       $ asserts the reset within 2 ns of EN falling
 
 * Charge the detector nodes from VOUT
 * Each source is four stacked PMOS with their gates at VSS, in saturation up to the trip
@@ -64,4 +74,6 @@ CWCI CKI VSS 1f
 CWBS BSTB VSS 1f
 CWRA RA3 VSS 0.5f
 CWRG RG VSS 1f
+CWRT RT VSS 0.5f
+CWEB ENB VSS 1f
 .ends rail_ls

@@ -1,4 +1,4 @@
-ls: supervisor level shifters and clock detector
+ls: supervisor level shifters, reset filter and clock detector
 .param vout0=1.2
 .param tr=200p
 
@@ -8,14 +8,12 @@ ls: supervisor level shifters and clock detector
 .option sparse reltol=1e-4
 
 * Supplies
-* The next stages have their own VOUT feed, so that i_vout_ua is the block's own current,
-* including what it takes to charge their inputs. The rail's capacitance stands for the
-* logic that it feeds.
+* i_vout_ua is the block's own current, including what it takes to charge the logic's
+* inputs. The rail's capacitance stands for the logic that it feeds.
 Vdd VDD 0 {vdd}
 Vouts VOUTS 0 {vout0}
 Rout VOUTS VOUT 10
 Cout VOUT 0 100p
-Vloads VOUTL 0 {vout0}
 
 * Clock through 50 Ohm with 100 ps edges
 * Three sources in series: 100 pulses, a level that holds CLK high from 2.005 us to
@@ -43,38 +41,43 @@ Vup UPBS 0 PWL(0 0
 + 1808n 0 {1808n+tr} {vdd} 1848n {vdd} {1848n+tr} 0 1868n 0 {1868n+tr} {vdd} 1928n {vdd} {1928n+tr} 0)
 Rup UPBS UPB 1k
 
-* BOOST high until 0.5 us, as after enable; for 180 ns from 2.6 us, as after a load step;
-* and from 4.0 us to the end, as with EN low
-Vbst BSTS 0 PWL(0 {vdd} 500n {vdd} {500n+tr} 0 2.6u 0 {2.6u+tr} {vdd} 2.78u {vdd} {2.78u+tr} 0
-+ 4.0u 0 {4.0u+tr} {vdd})
+* BOOST high until 0.5 us, as after enable; from 0.701 us to 0.9 us, set by EN low; for
+* 180 ns from 2.6 us, as after a load step; and from 4.0 us to the end, as with EN low.
+* rail_seq sets BOOST 1 ns after EN falls and clears it on a clocked DOWN.
+Vbst BSTS 0 PWL(0 {vdd} 500n {vdd} {500n+tr} 0 701n 0 {701n+tr} {vdd} 900n {vdd} {900n+tr} 0
++ 2.6u 0 {2.6u+tr} {vdd} 2.78u {vdd} {2.78u+tr} 0 4.0u 0 {4.0u+tr} {vdd})
 Rbst BSTS BOOST 1k
 CWBST BOOST 0 25f
 
-xdut VOUT 0 CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+* EN low for 100 ns from 0.7 us
+Ven ENS 0 PWL(0 {vdd} 700n {vdd} {700n+tr} 0 800n 0 {800n+tr} {vdd})
+Ren ENS EN 1k
+CWEN EN 0 30f
+
+xdut VOUT 0 CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
 
 * Wire from rail_cmp and the clamp's inputs on UPB, as in the core
 CWUPB UPB 0 25f
 
-* Next stages: the supervisor's cells on each output, with estimated wire
+* Next stages: the logic's input pins on each output, with estimated wire
+* The pins are the kit's Liberty capacitances (typical, 1.2 V) of the cells that each
+* output drives: three flip-flop clocks and a clock gate on CKS, a flip-flop input, an XOR
+* and an XNOR on UPS, five resets and an AND on RSTB, an AND on CKOK. Capacitors stand in
+* for the cells, whose internal edges made each run seven times dearer.
 * CKS and UPS reach them through 0 V sources, which read the charge that they take.
 Vmcks CKS CKSL 0
 Vmups UPS UPSL 0
-xf1 q1 CKSL UPSL RSTB VOUTL 0 sg13g2_dfrbpq_1
-xf2 q2 CKSL q1 RSTB VOUTL 0 sg13g2_dfrbpq_1
-xf3 q3 CKSL q2 RSTB VOUTL 0 sg13g2_dfrbpq_1
-xf4 q4 0 q3 RSTB VOUTL 0 sg13g2_dfrbpq_1
-xf5 q5 0 q4 RSTB VOUTL 0 sg13g2_dfrbpq_1
-xg1 gclk CKSL VOUTL VOUTL 0 sg13g2_lgcp_1
-xx1 x1 UPSL q1 VOUTL 0 sg13g2_xor2_1
-xx2 x2 UPSL q1 VOUTL 0 sg13g2_xnor2_1
-xa1 a1 RSTB CKOK VOUTL 0 sg13g2_and2_1
+CPCK CKSL 0 13.2f
+CPUP UPSL 0 12.7f
+CPRS RSTB 0 28f
+CPOK CKOK 0 2.5f
 CWCKS CKSL 0 10f
 CWUPS UPSL 0 10f
 CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
 
 .control
-save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(RSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
+save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(EN) v(RSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
 echo "ls: transient to 6.5 us, clock stopped high at 2 us and low at 4.5 us"
 tran 20p 6.5u 0 0.5n
 
@@ -114,11 +117,19 @@ meas tran tbst when v(BOOST)=vh fall=1
 meas tran trstb when v(RSTB)=vo rise=1
 let delay_rstb_ns = (trstb - tbst)*1e9
 
-* Check that a short BOOST leaves the reset off, and time the reset under a long one
+* Check that a short BOOST leaves the reset off, and time the reset filter
 meas tran rstb_min_short min v(RSTB) from=2.6u to=3.0u
 let rstb_short_v = rstb_min_short
 meas tran trst when v(RSTB)=vo fall=1 from=4.0u
-let t_reset_ns = (trst - 4.0u)*1e9
+let t_filter_us = (trst - 4.0u)*1e6
+
+* Time the reset from EN falling, and its release as EN rises
+meas tran ten when v(EN)=vh fall=1 from=0.6u
+meas tran tenr when v(RSTB)=vo fall=1 from=0.6u
+let t_en_reset_ns = (tenr - ten)*1e9
+meas tran tenu when v(EN)=vh rise=1 from=0.75u
+meas tran trstu when v(RSTB)=vo rise=1 from=0.75u
+let t_en_release_ns = (trstu - tenu)*1e9
 
 * Measure the VOUT current while the clock runs
 meas tran iv avg i(Vouts) from=1u to=2u
@@ -139,7 +150,9 @@ echo "delay_cks_fall_ns = $&delay_cks_fall_ns"
 echo "delay_ups_ns = $&delay_ups_ns"
 echo "delay_rstb_ns = $&delay_rstb_ns"
 echo "rstb_short_v = $&rstb_short_v"
-echo "t_reset_ns = $&t_reset_ns"
+echo "t_filter_us = $&t_filter_us"
+echo "t_en_reset_ns = $&t_en_reset_ns"
+echo "t_en_release_ns = $&t_en_release_ns"
 echo "i_vout_ua = $&i_vout_ua"
 echo "i_load_ua = $&i_load_ua"
 echo "i_vout_own_ua = $&i_vout_own_ua"

@@ -44,8 +44,12 @@ Rbst BSTS BOOST 1k
 CWBST BOOST 0 25f
 CWUPB UPB 0 25f
 
+* EN held high through 1 kOhm
+Vens ENS 0 {vdd}
+Ren ENS EN 1k
+
 * Transistor view
-xls VOUT 0 CLK UPB BOOST CKS UPS RSTB CKOK rail_ls
+xls VOUT 0 CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
 xctl VOUT 0 CKS UPS RSTB CKOK PG rail_ctrl
 CWCKS CKS 0 10f
 CWUPS UPS 0 10f

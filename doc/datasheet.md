@@ -164,9 +164,10 @@ transistors' limit cycle, so it reads 9.6 mV at tt where the ripple bench shows 
 ## Supervisor
 
 PG is a flag of the loop, not a monitor of VOUT: it never senses the rail. rail_ls brings
-CLK, UP and BOOST into the VOUT domain through hv inverters, holds a clock-presence
+CLK, UP, BOOST and EN into the VOUT domain through hv inverters, holds a clock-presence
 detector (CKOK) and passes BOOST to the logic's reset only once BOOST has stayed high for
-0.5 us or more, so a boost that a load step re-arms does not reset it. rail_ctrl
+0.58 to 2.16 us (ls_filter_min and ls_filter_max), so a boost that a load step re-arms
+does not reset it. EN low asserts the reset within 0.76 to 1.91 ns (ls_en_reset). rail_ctrl
 (rtl/rail_ctrl.sv, powered from VOUT) rises PG after 64 decisions with no run of more
 than 8 equal decisions, and drops it after 16 equal decisions in a row (lost regulation:
 supply too low, or VG at its limit), or at once when CKOK falls. The transistor and
@@ -180,14 +181,13 @@ PG in each mode of this version:
 | start-up from EN | rises 4.1 to 8.7 us after EN (schematic, main bench, high range, every corner) |
 | load steps within a range | stays high (schematic, main bench, high range, every corner) |
 | RANGE change | falls, although the rail stays in the DC band, and returns 1.55 to 1.87 us after the edge (schematic, logic under d_cosim, review runs on rail_top at 5 mA, tt and ff_hot, outside CI) |
-| EN falling | falls only after the rail: at 5 mA and tt, VOUT is below 1.08 V 79 ns after EN falls and PG is still above 0.6 V 210 ns later (schematic, logic under d_cosim, review run at tt, outside CI) |
-| clock stops | falls within 1 us (253 ns at tt; schematic, logic as transistors, supervisor bench, outside CI) |
+| EN falling | falls at once: rail_ls resets the logic 0.76 to 1.91 ns after EN falls (schematic, ls bench, every corner at 1.08 and 1.32 V) and the reset clears PG asynchronously (ctrl_bench). VOUT leaves 1.08 V 79 ns after EN falls at 5 mA and tt. No whole-circuit row measures the lead yet |
+| clock stops | falls within 1 us: CKOK falls 146 to 661 ns after the clock stops high or low (schematic, ls bench, every corner at 1.08 and 1.32 V) and clears PG at once (ctrl_bench) |
 | supply below its range | falls after 16 equal decisions, once VG is at its limit (RTL and gate level, ctrl_bench; no whole-circuit run) |
 
-The RANGE and EN rows are faults of this version (F11 and F12 in the design review), not
-intended behaviour. Until they are fixed, you must not take a PG fall within 2 us of a
-RANGE edge as lost regulation, and you must not rely on PG to warn of EN going low:
-hold the logic on the rail in reset from your own copy of EN.
+The RANGE row is a fault of this version (F11 in the design review), not intended
+behaviour. Until it is fixed, you must not take a PG fall within 2 us of a RANGE edge as
+lost regulation.
 
 | figure | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|

@@ -397,6 +397,22 @@ step avoids the Newton iteration that diverges across the clock edge in the dc b
 not in every run of the iq bench. Fix: not adopted, because it is a per-bench setting that
 costs half as much time again and does not run the iq bench.
 
+## Whole circuit: the NaN comes from a Newton step that overshoots
+Runs: the operating point of the dc bench's deck at ff_hot, low range, sample 5, cut down
+to rail_seq and rail_pump beside the sources (about 0.3 s a run), by hand. Seen: the
+first Newton iterations gave NaN under KLU and under the Sparse solver, and leaving out
+any one of the four pump units, or rail_seq, removed it. `.option nodedamping`, which
+scales down Newton steps of more than 10 V (ngspice applies it to operating points only),
+removed the NaN, and so did a `.nodeset` of every node at the converged solution. One
+sg13_hv_nmos alone gave finite currents up to 1e6 V across it and failed at 1e20 V. Cause:
+the kit's PSP103 Verilog-A has no `$limit`, so the OSDI devices get no Newton voltage
+limiting, and an iteration that overshoots reaches voltages at which the model returns
+NaN. ngspice's OSDI load evaluates every device at the last Newton iterate, and after a
+failed time step ngspice retries with a step eight times smaller without going back to the
+last accepted solution, so a NaN iterate is met again by every retry down to 1.25e-21 s.
+This is why no setting or load held from one netlist to the next: each only changes which
+step meets the overshoot. Fix: none in the circuit; the entries below try shared settings.
+
 ## Whole circuit: the NaN step falls on the sequencer's phase pair
 Runs: the dc bench at ff_hot, low range, sample 5, without trtol 10, by hand, saving P1,
 P2, the pump's Q1 and Q2 and the comparator's UP and UPB. The same deck was then run with
@@ -493,3 +509,37 @@ other settings agree within. The iq bench already integrates by backward Euler a
 both ranges at about 34 minutes a run. Cause: backward Euler is first order and takes more,
 shorter steps for the same truncation error. The shift was not traced. Fix:
 not adopted, for the cost and the shifted figures.
+
+## Supervisor: the reworked logic over its current and run-time budgets
+Runs: on a branch that brought EN and RANGE into rail_ls, blanked the run rule for 64
+cycles after each RANGE edge, raised the fall count to 32, synchronised the reset release
+through the kit's clock gate and made every logic view from the routed netlist (58
+cells, 21 flip-flops, four sg13g2_lgcp_1, three clock-tree buffers on the qualification
+clock): the iq bench at tt, the main bench at tt, the ls bench at every corner, and the
+range and re-enable benches on rail_top at every corner with the logic under d_cosim.
+Seen: the main bench met its rows (PG rose at 5.31 us and held through the steps), the
+ls bench met the reset filter (0.58 to 2.14 us) and the EN reset (0.73 to 1.86 ns), and
+PG led VOUT's fall through 1.08 V by 35 to 89 ns with EN falling under 20 mA. But the
+supervisor drew 18.1 uA in the low range with PG high (iq 148.2 uA against the 150 uA
+limit), the iq bench's high range had not finished after signoff's 60 minutes, and PG
+fell 1.29 us after a high to low RANGE change at ss_cold and ss_hot, where the loop lowers
+VG in one run of 67 and 76 DOWN decisions at 1.62 V against the 64 blanked. Moving the
+range and re-enable benches to rail_top, with their edges after PG's rise from the
+presets, took them from 52.2 to 78.5 CPU-minutes. From the presets the logic under
+d_cosim also needs RG set high at t = 0, or its registers stay unknown. Cause: four clock
+gates, two latches and the clock inverter switch at 50 MHz, the logic's transistor view
+is larger and slower to integrate by backward Euler, and the blanking was sized from the
+corners at 1.8 V. Fix: not landed. Only the EN reset, which needs no change to the logic,
+went into rail_ls (below).
+
+## Supervisor: EN low resets the logic at once
+Run: ls bench at every corner, EN low for 100 ns, rail_ls driving the kit's cells as
+loads. Seen before: PG waited for the 16th forced UP decision or the reset filter's 0.54
+to 2.1 us after EN fell, while VOUT left 1.08 V 79 ns after the edge at 5 mA (design
+review F12). Fix: rail_ls shifts EN into the VOUT domain and its output stage became a NOR
+of the filter node and EN's inverted level, so EN low asserts the logic's reset one stage
+after its shifter, and the logic clears PG asynchronously. A short EN pulse releases the
+reset as EN rises, as BOOST's fall does. The ls bench now runs in CI at every corner
+with its rows (ls_en_reset 0.76 to 1.91 ns). With the kit's cells as its loads it took 24
+CPU-minutes for its ten runs, so the cells became their Liberty pin capacitances, which
+took 2.5 CPU-minutes and moved every row's figure by at most 0.2 ns and 0.03 us.
