@@ -37,7 +37,7 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
 mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`,
-which calls `make test`, on a clean clone of commit 387c4bf, both configurations). The
+which calls `make test`, on a clean clone of commit 1d91fee, both configurations). The
 bench behind each row is the first part of its figure's name in signoff/rail.toml and
 signoff/array.toml. The source column gives signoff's label. In the
 whole-circuit rows, which it labels schematic, the output array is simulated through its
@@ -59,12 +59,12 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
 | ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
 | startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
-| iq_high | <= 300 uA | 254.7 |  |  |  |  | schematic | met |
-| iq_low | <= 150 uA | 140 |  |  |  |  | schematic | met |
+| iq_high | <= 300 uA | 254.8 |  |  |  |  | schematic | met |
+| iq_low | <= 150 uA | 140.2 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
 | model_agreement | <= 15 mV | 0.5346 | 0.158 | 1.517 | 1.486 | 3.376 | schematic | met |
-| main_tt | <= 120 mV | 65.53 |  |  |  |  | schematic | met |
-| main_corners | <= 120 mV | 65.53 | 61.77 | 76.17 | 64.58 | 65.92 | schematic | met |
+| main_tt | <= 120 mV | 65.52 |  |  |  |  | schematic | met |
+| main_corners | <= 120 mV | 65.52 | 61.78 | 76.16 | 64.57 | 65.91 | schematic | met |
 | device_stress | <= 3.3 V | 2.686 | 2.623 | 2.456 | 2.92 | 2.768 | schematic | met |
 | ctrl_bench | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_reset | <= 0  | 0 |  |  |  |  | configured | met |
@@ -94,10 +94,15 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | cmp_shift_r10k | >= -1 <= 1 mV | -0.036 | -0.024 | 0.3438 | -0.048 | 0 | schematic | met |
 | cmp_shift_mismatch | >= -1 <= 1 mV | 0.072 | 0.012 | 0.012 | 0.036 | -0.012 | schematic | met |
 | cmp_decide | <= 3 ns | 1.29 | 1.736 | 2.197 | 1.1 | 1.143 | schematic | met |
+| ls_filter_min | >= 0.3 us | 0.6734 | 0.8282 | 0.9314 | 0.8282 | 0.5812 | schematic | met |
+| ls_filter_max | <= 2.5 us | 1.365 | 2.16 | 1.723 | 2.16 | 0.9396 | schematic | met |
+| ls_en_reset | <= 10 ns | 1.365 | 1.787 | 1.911 | 1.802 | 1.139 | schematic | met |
+| ls_clock_stop_high | <= 1000 ns | 379.7 | 649.1 | 498.2 | 649.1 | 251.7 | schematic | met |
+| ls_clock_stop_low | <= 1000 ns | 387.7 | 656.8 | 506.6 | 660.7 | 260.6 | schematic | met |
 | main_pg_rise | <= 15 us | 5.287 | 8.648 | 8.648 | 5.027 | 4.107 | schematic | met |
 | main_pg_hold | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | model_dc_band | <= 35 mV | 8.504 | 10.89 | 13.11 | 10.66 | 13.91 | schematic | met |
-| track_dvgs | >= -4 <= 4 mV | 0.1908 | 0.1897 | 0.1918 | 0.1923 | 0.192 | layout | met |
+| track_dvgs | >= -4 <= 4 mV | 0.1856 | 0.1897 | 0.1917 | 0.1896 | 0.1969 | layout | met |
 | track_dvgs_mismatch | >= -4 <= 4 mV | 2.431 |  |  |  |  | layout | met |
 
 <!-- end of results -->
@@ -107,17 +112,17 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The last whole run (`.ci/run` on a clean clone of 387c4bf, 8 cores, nothing else running)
+The last whole run (`.ci/run` on a clean clone of 1d91fee, 8 cores, with an empty HOME)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
-failures are the two rows on the pending list, in 65.8 minutes (3945 s). That is over the
-project's 30 minute aim and the 37.5 minutes of the run before the supervisor: earlier
-clean-clone runs took 47.9 to 54.0 minutes with the supervisor's logic under d_cosim in
-the iq bench, and the iq bench now holds the logic as the kit's standard-cell
-transistors, integrated by backward Euler, at about 34 minutes a run. Its two runs start
-28 minutes into the run, in the rows' order, and end last.
-The whole circuit used 432 CPU-minutes: dc 103, startup 77, iq 67, main 63, step 34,
-reenable 31, range 28, ripple 19; the planted faults added 3.5 minutes after the rows. The
-main bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
+failures are the two rows on the pending list, in 62.3 minutes (signoff 3592 s), against
+the project's 30 minute aim. The iq bench holds the logic as the kit's standard-cell
+transistors, integrated by backward Euler, and its two runs end last. The process time
+was 425 CPU-minutes. signoff's per-run figures summed to 404 for the whole circuit: dc 90,
+startup 68, iq 66, main 66, step 31, range 28, reenable 27, ripple 16, psrr 5, cmp 3, ls
+2.5, cmp_offset 2; and 21 for the array's track rows. The planted faults took 216 s. The
+ls bench is the only bench added since the run of 387c4bf, whose whole-circuit benches
+summed to 432 CPU-minutes with figures within 0.2 uA and 0.02 mV of these. The main
+bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
 ngspice otherwise lowers its truncation tolerance beside XSPICE devices and doubles the
 time points. Every row of the table is met but these:
 

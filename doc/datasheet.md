@@ -96,7 +96,7 @@ The min and max columns are the extremes over the five corners and both ranges.
 ## Quiescent current by block
 
 The currents below were simulated with the iq bench at tt, 1.8 V and 27 C, with the load at
-the floor of each range, in the whole run of commit 387c4bf. The array is its schematic here,
+the floor of each range, in the whole run of commit 1d91fee. The array is its schematic here,
 since the quiescent-current rows are judged on schematic transistors, and the supervisor's
 logic is the kit's standard-cell transistors, integrated by backward Euler (see
 Supervisor). Each block's share is the current in its VDD feed, except for the replica,
@@ -104,14 +104,14 @@ where it is the drain current of M2. The last row holds R1 and leakage.
 
 | block | high range, uA | low range, uA |
 |---|---|---|
-| rail_seq (clock buffer, phases, BOOST counter) | 25.9 | 25.9 |
-| rail_pump drivers | 24.6 | 15.0 |
-| rail_cmp with its preamplifier | 20.5 | 20.4 |
-| rail_clamp, with the pump charge drawn through it | 79.9 | 44.9 |
+| rail_seq (clock buffer, phases, BOOST counter) | 26.0 | 25.8 |
+| rail_pump drivers | 24.6 | 14.9 |
+| rail_cmp with its preamplifier | 20.6 | 20.4 |
+| rail_clamp, with the pump charge drawn through it | 79.6 | 45.3 |
 | replica branch (M2) | 53.5 | 13.4 |
-| supervisor's VOUT feed: rail_ls and rail_ctrl | 9.8 | 10.0 |
-| R1 and the rest | 40.6 | 10.5 |
-| total (iq_high, iq_low) | 254.7 | 140.0 |
+| supervisor's VOUT feed: rail_ls and rail_ctrl | 9.9 | 10.0 |
+| R1 and the rest | 40.6 | 10.4 |
+| total (iq_high, iq_low) | 254.8 | 140.2 |
 
 The supervisor draws from VOUT and so from VDD; its share is the current in its VOUT
 feed. PG is left unloaded in this bench, since it holds still through the window.
@@ -197,22 +197,24 @@ lost regulation.
 | PG fall after the clock stops | | 253 | | ns | schematic, logic as transistors, supervisor bench, tt |
 | rail_ls and rail_ctrl, PG high, 1.2 V | | 9.2 | | uA | schematic, logic as transistors, supervisor bench, tt |
 | rail_ls and rail_ctrl while PG qualifies, 64 cycles | | 22.3 | | uA | schematic, logic as transistors, supervisor bench, tt |
-| CKOK fall after the clock stops, high or low | 146 | 252 | 661 | ns | schematic, ls bench, every corner at VOUT 1.2 V, and at 1.08 V (ss) and 1.32 V (ff) |
-| logic reset after BOOST rises | 542 | 881 | 2080 | ns | schematic, ls bench, as above |
-| reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | 1.198 | | V | schematic, ls bench, as above (VOUT 1.08 to 1.32 V) |
-| rail_ls current, its own | 0.17 | 0.25 | 0.34 | uA | schematic, ls bench, as above |
-| rail_ls and rail_ctrl, PG high, low range | | 10.0 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 387c4bf |
-| rail_ls and rail_ctrl, PG high, high range | | 9.8 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 387c4bf |
+| CKOK fall after the clock stops, high or low (ls_clock_stop_high, ls_clock_stop_low) | 146 | | 661 | ns | schematic, ls bench, every corner at VOUT 1.08 and 1.32 V, whole run of 1d91fee |
+| logic reset after BOOST rises (ls_filter_min, ls_filter_max) | 581 | | 2160 | ns | schematic, ls bench, as above |
+| logic reset after EN falls (ls_en_reset) | 0.76 | | 1.91 | ns | schematic, ls bench, as above |
+| reset release after a 100 ns EN pulse ends | 3.8 | | 11.9 | ns | schematic, ls bench, as above |
+| reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | | 1.318 | V | schematic, ls bench, as above (the level is VOUT) |
+| rail_ls current, its own | 0.17 | | 0.34 | uA | schematic, ls bench, as above |
+| rail_ls and rail_ctrl, PG high, low range | | 10.0 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 1d91fee |
+| rail_ls and rail_ctrl, PG high, high range | | 9.9 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 1d91fee |
 | logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
 | worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
 | worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
 
-The main bench's PG figures come from the whole run of commit 387c4bf. The ls and supervisor
-bench figures come from `make supervisor` runs outside CI (signoff sim of
-benches/supervisor.toml), at every corner for the ls bench and at tt for the supervisor
-bench. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
+The main bench's PG figures come from the whole run of commit 387c4bf, and the ls bench's
+from the whole run of 1d91fee, where it runs in CI with the logic's pin capacitances as
+its loads. The supervisor bench's figures come from `make supervisor` at tt, outside CI,
+before EN reached rail_ls. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
 startup and the model's step) hold the core and array without the supervisor (rail_reg):
 PG does not act on the rail, and these benches keep the netlist that ran whole at every
 corner before the supervisor, so the supervisor's 3 to 8 fF of gates on CLK, UPB and
