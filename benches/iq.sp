@@ -5,21 +5,22 @@ iq: quiescent current at typical, 1.8 V, 27 C, schematic transistors
 .include spice/rail_top.sp
 
 * Supervisor, logic as the kit's standard-cell transistors
-.subckt rail_sup VOUT VSS CLK UPB BOOST EN PG
+.subckt rail_sup VOUT VSS CLK UPB BOOST EN RANGE PG
 RWL VOUT VSUP 0.5
-xls VSUP VSS CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
-xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl
+xls VSUP VSS CLK UPB BOOST EN RANGE CKS UPS RSTB CKOK RNGS rail_ls
+xctl VSUP VSS CKS UPS RSTB CKOK RNGS PG rail_ctrl
 CWCKS CKS VSS 10f
 CWUPS UPS VSS 10f
 CWRSTB RSTB VSS 10f
 CWCKOK CKOK VSS 5f
+CWRNGS RNGS VSS 5f
 .ends rail_sup
 
 * The regulator with the array's schematic under its second name
 .subckt rail_top_sch VDD VSS VOUT VREF CLK EN RANGE PG
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array_sch
-xsup VOUT VSS CLK UPB BOOST EN PG rail_sup
+xsup VOUT VSS CLK UPB BOOST EN RANGE PG rail_sup
 .ends rail_top_sch
 
 * PG is left without its load here: it holds still through the window, and the main
@@ -40,6 +41,7 @@ ILOAD VOUT 0 {iload}
 * RG high holds it in reset at the operating point, and its switch clears RG in the first
 * nanosecond, so PG qualifies from a known state and is high from about 1.4 us.
 .ic v(xdut.xsup.xls.rg)=1.2
+
 
 .control
 * Pick this corner's presets

@@ -346,9 +346,9 @@ Review of the landed regulator, the supervisor's modes
 ------------------------------------------------------
 
 Each finding below was shown by a run at one corner on commit 0eb05a8 (rail_top, logic
-under d_cosim, PG loaded as in the main bench). F12 is fixed in rail_ls at block level;
-the others stand in signoff/pending with the rows that will cover them, and the
-datasheet's Supervisor section states PG's behaviour as it is.
+under d_cosim, PG loaded as in the main bench). F11 is fixed in the logic and rail_ls and
+F12 in rail_ls; their whole-circuit rows, F18 and the rest of F19 stand in signoff/pending,
+and the datasheet's Supervisor section states PG's behaviour as it is.
 
 .. list-table::
    :header-rows: 1
@@ -368,14 +368,17 @@ datasheet's Supervisor section states PG's behaviour as it is.
        and PG returns 1.55 to 1.87 us after the edge, later than the 1.0 us the RANGE
        protocol allows.
      - high
-     - Open. A first fix (RANGE into the VOUT domain in rail_ls, the run rule blanked
-       for 64 cycles after each RANGE edge, fall count 32) was built and run on rail_top
-       at every corner but not landed: PG still fell at ss_cold and ss_hot after a high
-       to low change, where the loop takes 67 and 76 DOWN decisions at 1.62 V, and the
-       logic drew 18.1 uA (doc/failures.md). The blanking must cover the 1.62 V corners
-       with margin, at a current within the budget.
-     - none yet; the range bench on rail_top with PG drops and ctrl_bench with RANGE
-       edges were run with the first fix, outside CI
+     - Fixed in the logic. rail_ls retimes RANGE to the logic's clock; a RANGE edge
+       with PG high blanks the fall for 128 decisions (2.56 us), counted in the
+       qualification counter, which is idle while PG is high; the fall count is 32, from
+       the longest legitimate run (a 30 mV supply kick in the low range needs 18 to 19).
+       The first fix, blanking 64 cycles, failed at ss_cold and ss_hot, where the loop
+       takes 67 and 76 DOWN decisions at 1.62 V (doc/failures.md).
+     - ctrl_bench (RANGE edges with re-settling runs of 76 and 127, a lost regulation
+       of 128, RANGE during qualification) with the planted fault ctrl_no_range_blank,
+       and ls_range_margin (ls bench, every corner). The whole-circuit row is not in CI:
+       range_pg on rail_top, both directions at every corner, outside CI
+       (PG drops 0 in nine of ten runs; ngspice stopped the tenth, ss_cold_hv from high to low, at 1.6 ns)
    * - F12
      - EN falling at 5 mA, tt: VOUT is below 1.08 V 79 ns after the edge, and PG stays
        above 0.6 V for another 210 ns, until VOUT is 0.72 V. PG waits for the 16th forced
@@ -415,8 +418,12 @@ datasheet's Supervisor section states PG's behaviour as it is.
        6 ns before the next edge at tt. The buffer on PG exists only in the d_cosim
        wrapper.
      - low
-     - Open. Built with the first fix of F11 (every view from the routed netlist, four
-       sg13g2_lgcp_1, a two-stage reset synchroniser, PG's buffer kept through the flow)
-       and not landed with it: its transistor view did not finish the iq bench's high
-       range in 60 minutes.
-     - none yet
+     - Partly fixed. PG moves at the rising edge after its decision and RANGE is
+       retimed in rail_ls, so the qualification gate's enable changes only while clk is
+       high, where the plain gate's output is low: no runt. The reset release is
+       declared asynchronous in the SDC, since every register that can change at the
+       first edge after it moves by one bit from its reset state. Open: the views still
+       come from the project's own synthesis (66 cells) while the flow routes 75, and
+       PG's buffer is only in the d_cosim wrapper.
+     - ctrl_bench and ctrl_reset at RTL and gate level; ctrl_setup and ctrl_hold on the
+       routed netlist; the views are listed in signoff/pending (rail-ctrl-views)

@@ -38,19 +38,20 @@ CWB BOOST VSS 25f
 .subckt rail_top VDD VSS VOUT VREF CLK EN RANGE PG
 xcore VDD VSS VOUT VREF CLK EN RANGE VG VREP UPB BOOST rail_core
 xarr VDD VG VOUT VREP VSS rail_array
-xsup VOUT VSS CLK UPB BOOST EN PG rail_sup_cosim
+xsup VOUT VSS CLK UPB BOOST EN RANGE PG rail_sup_cosim
 .ends rail_top
 
 * Supervisor, logic as its gate-level netlist under d_cosim
 * The logic's wrapper is included here, not listed as a cell, so that its path to the
 * compiled netlist is resolved from the project's root.
 .include spice/rail_ctrl_cosim.sp
-.subckt rail_sup_cosim VOUT VSS CLK UPB BOOST EN PG
+.subckt rail_sup_cosim VOUT VSS CLK UPB BOOST EN RANGE PG
 RWL VOUT VSUP 0.5
-xls VSUP VSS CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
-xctl VSUP VSS CKS UPS RSTB CKOK PG rail_ctrl_cosim
+xls VSUP VSS CLK UPB BOOST EN RANGE CKS UPS RSTB CKOK RNGS rail_ls
+xctl VSUP VSS CKS UPS RSTB CKOK RNGS PG rail_ctrl_cosim
 CWCKS CKS VSS 10f
 CWUPS UPS VSS 10f
 CWRSTB RSTB VSS 10f
 CWCKOK CKOK VSS 5f
+CWRNGS RNGS VSS 5f
 .ends rail_sup_cosim

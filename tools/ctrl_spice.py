@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-PORTS = {"clk": "CKS", "up": "UPS", "rst_n": "RSTB", "clk_ok": "CKOK", "pg": "PG"}
+PORTS = {"clk": "CKS", "up": "UPS", "rst_n": "RSTB", "clk_ok": "CKOK", "range": "RNGS", "pg": "PG"}
 SUPPLIES = {"VDD": "VOUT", "VSS": "VSS"}
 TIES = {"0": "sg13g2_tielo", "1": "sg13g2_tiehi"}
 
@@ -111,8 +111,9 @@ def resolve(assigns):
 
 WRAPPER = """\
 // Supervisor wrapper for d_cosim
-module rail_ctrl_cosim (input [0:3] in, output [0:0] out);
-  rail_ctrl ctrl (.clk(in[0]), .up(in[1]), .rst_n(in[2]), .clk_ok(in[3]), .pg(out[0]));
+module rail_ctrl_cosim (input [0:4] in, output [0:0] out);
+  rail_ctrl ctrl (.clk(in[0]), .up(in[1]), .rst_n(in[2]), .clk_ok(in[3]), .range(in[4]),
+                  .pg(out[0]));
 endmodule
 """
 
@@ -192,7 +193,7 @@ def main():
     with open(args.spice, "w") as handle:
         handle.write("* Supervisor logic, transistor view\n")
         handle.write(f"* Written by tools/ctrl_spice.py from {args.netlist} and {args.kit}\n\n")
-        handle.write(".subckt rail_ctrl VOUT VSS CKS UPS RSTB CKOK PG\n")
+        handle.write(".subckt rail_ctrl VOUT VSS CKS UPS RSTB CKOK RNGS PG\n")
         handle.write("\n".join(lines) + "\n\n")
         handle.write("\n".join(wires) + "\n")
         handle.write(".ends rail_ctrl\n")

@@ -54,30 +54,38 @@ Ven ENS 0 PWL(0 {vdd} 700n {vdd} {700n+tr} 0 800n 0 {800n+tr} {vdd})
 Ren ENS EN 1k
 CWEN EN 0 30f
 
-xdut VOUT 0 CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
+* RANGE falls at 1.503 us and rises at 1.663 us, 2 ns before CLK rises
+Vrng RNGA 0 PWL(0 {vdd} 1.503u {vdd} {1.503u+tr} 0 1.663u 0 {1.663u+tr} {vdd})
+Rrng RNGA RANGE 1k
+CWRNG RANGE 0 30f
+
+xdut VOUT 0 CLK UPB BOOST EN RANGE CKS UPS RSTB CKOK RNGS rail_ls
 
 * Wire from rail_cmp and the clamp's inputs on UPB, as in the core
 CWUPB UPB 0 25f
 
 * Next stages: the logic's input pins on each output, with estimated wire
 * The pins are the kit's Liberty capacitances (typical, 1.2 V) of the cells that each
-* output drives: three flip-flop clocks and a clock gate on CKS, a flip-flop input, an XOR
-* and an XNOR on UPS, five resets and an AND on RSTB, an AND on CKOK. Capacitors stand in
-* for the cells, whose internal edges made each run seven times dearer.
-* CKS and UPS reach them through 0 V sources, which read the charge that they take.
+* output drives: two flip-flop clocks, the latch's gate and two clock gates on CKS, the
+* latch's input and an XOR on UPS, six resets and an AND on RSTB, an AND on CKOK, an XOR
+* and a MUX on RNGS. Capacitors stand in for the cells, whose internal edges made each
+* run seven times dearer. CKS and UPS reach them through 0 V sources, which read the
+* charge that they take.
 Vmcks CKS CKSL 0
 Vmups UPS UPSL 0
-CPCK CKSL 0 13.2f
-CPUP UPSL 0 12.7f
-CPRS RSTB 0 28f
+CPCK CKSL 0 12.9f
+CPUP UPSL 0 7.9f
+CPRS RSTB 0 30.9f
 CPOK CKOK 0 2.5f
+CPRG RNGS 0 8.6f
 CWCKS CKSL 0 10f
 CWUPS UPSL 0 10f
 CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
+CWRNGS RNGS 0 5f
 
 .control
-save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(EN) v(RSTB) v(CKOK) v(VOUT) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
+save v(CLK) v(CKS) v(UPB) v(UPS) v(BOOST) v(EN) v(RSTB) v(CKOK) v(VOUT) v(RANGE) v(RNGS) i(Vouts) i(Vmcks) i(Vmups) v(xdut.DA) v(xdut.DB)
 echo "ls: transient to 6.5 us, clock stopped high at 2 us and low at 4.5 us"
 tran 20p 6.5u 0 0.5n
 
@@ -131,6 +139,17 @@ meas tran tenu when v(EN)=vh rise=1 from=0.75u
 meas tran trstu when v(RSTB)=vo rise=1 from=0.75u
 let t_en_release_ns = (trstu - tenu)*1e9
 
+* Time RNGS against the logic's clock: the capturing rising edge of CKS, the RNGS edge
+* and the next falling edge of CKS, for RANGE falling and rising
+meas tran tcr1 when v(CKS)=vo rise=1 from=1.503u
+meas tran trn1 when v(RNGS)=vo fall=1 from=1.5u
+meas tran tcf1 when v(CKS)=vo fall=1 from=$&trn1
+meas tran tcr2 when v(CKS)=vo rise=1 from=1.663u
+meas tran trn2 when v(RNGS)=vo rise=1 from=1.66u
+meas tran tcf2 when v(CKS)=vo fall=1 from=$&trn2
+let t_range_delay_ns = max(trn1 - tcr1, trn2 - tcr2)*1e9
+let t_range_margin_ns = min(tcf1 - trn1, tcf2 - trn2)*1e9
+
 * Measure the VOUT current while the clock runs
 meas tran iv avg i(Vouts) from=1u to=2u
 let i_vout_ua = -iv*1e6
@@ -153,6 +172,8 @@ echo "rstb_short_v = $&rstb_short_v"
 echo "t_filter_us = $&t_filter_us"
 echo "t_en_reset_ns = $&t_en_reset_ns"
 echo "t_en_release_ns = $&t_en_release_ns"
+echo "t_range_delay_ns = $&t_range_delay_ns"
+echo "t_range_margin_ns = $&t_range_margin_ns"
 echo "i_vout_ua = $&i_vout_ua"
 echo "i_load_ua = $&i_load_ua"
 echo "i_vout_own_ua = $&i_vout_own_ua"

@@ -44,17 +44,20 @@ Rbst BSTS BOOST 1k
 CWBST BOOST 0 25f
 CWUPB UPB 0 25f
 
-* EN held high through 1 kOhm
+* EN and RANGE held high through 1 kOhm
 Vens ENS 0 {vdd}
 Ren ENS EN 1k
+Vrng RNGA 0 {vdd}
+Rrng RNGA RANGE 1k
 
 * Transistor view
-xls VOUT 0 CLK UPB BOOST EN CKS UPS RSTB CKOK rail_ls
-xctl VOUT 0 CKS UPS RSTB CKOK PG rail_ctrl
+xls VOUT 0 CLK UPB BOOST EN RANGE CKS UPS RSTB CKOK RNGS rail_ls
+xctl VOUT 0 CKS UPS RSTB CKOK RNGS PG rail_ctrl
 CWCKS CKS 0 10f
 CWUPS UPS 0 10f
 CWRSTB RSTB 0 10f
 CWCKOK CKOK 0 5f
+CWRNGS RNGS 0 5f
 CLPG PG 0 50f
 
 .control

@@ -4,11 +4,11 @@
 
 module ctrl_reset_tb;
 
-  logic clk = 1'bx, up = 1'bx, rst_n = 1'bx, clk_ok = 1'bx;
+  logic clk = 1'bx, up = 1'bx, rst_n = 1'bx, clk_ok = 1'bx, range = 1'bx;
   wire  pg;
   int   unknown, samples, seed = 7;
 
-  rail_ctrl dut (.clk(clk), .up(up), .rst_n(rst_n), .clk_ok(clk_ok), .pg(pg));
+  rail_ctrl dut (.clk(clk), .up(up), .rst_n(rst_n), .clk_ok(clk_ok), .range(range), .pg(pg));
 
   // Count samples where the output is not a level
   task automatic sample();
@@ -26,6 +26,7 @@ module ctrl_reset_tb;
     #2;
     up     = $urandom(seed);
     clk_ok = $urandom(seed) % 8 != 0;
+    range  = $urandom(seed) % 16 != 0;
     rst_n  = reset_n;
     #8;
     clk = 1'b1;
@@ -40,6 +41,7 @@ module ctrl_reset_tb;
       rst_n  = 1'b0;
       up     = 1'bx;
       clk_ok = 1'bx;
+      range  = 1'bx;
       clk    = 1'bx;
       #5;
       sample();

@@ -138,14 +138,15 @@ in the main bench PG rises 4.1 to 8.6 us after EN and stays high through the loa
 every corner. With its logic as the kit's standard-cell transistors (iq bench) it draws
 10.0 uA in the low range against its 8 uA budget, which stands on the pending list.
 
-PG falls at every RANGE change of this version although the rail stays in the DC band
-(design review F11, datasheet section Supervisor). EN low now resets the supervisor within
-2 ns, so PG falls as EN does (F12, ls bench at every corner). The benches that would show
-PG through a RANGE change hold the regulator without the supervisor, because its load
-moves ngspice's "timestep too small" stops (F18). The cause of those stops is found: the
-kit's PSP103 has no Newton limiting under OSDI, and ngspice retries a failed step from the
-diverged iterate (doc/failures.md). The rows that will cover F11 and F18 are not built yet
-and stand on the pending list.
+PG holds through RANGE changes: after an edge with PG high the logic blanks its fall for
+128 decisions while the loop moves VG to the other range (design review F11, ctrl_bench;
+on rail_top outside CI, where nine of its ten runs held PG and the tenth stopped in ngspice). EN low resets the supervisor within 2 ns, so PG
+falls as EN does (F12, ls bench at every corner). The regulation benches still hold the
+regulator without the supervisor, because its load moves ngspice's "timestep too small"
+stops (F18). The cause of those stops is found: the kit's PSP103 has no Newton limiting
+under OSDI, and ngspice retries a failed step from the diverged iterate (doc/failures.md).
+The rows that will cover F18 and the whole-circuit PG rows are not built yet and stand on
+the pending list.
 
 ## Commands
 

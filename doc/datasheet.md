@@ -164,15 +164,21 @@ transistors' limit cycle, so it reads 9.6 mV at tt where the ripple bench shows 
 ## Supervisor
 
 PG is a flag of the loop, not a monitor of VOUT: it never senses the rail. rail_ls brings
-CLK, UP, BOOST and EN into the VOUT domain through hv inverters, holds a clock-presence
+CLK, UP, BOOST and EN into the VOUT domain through hv inverters, retimes RANGE to the
+logic's clock through a master-slave pair of clocked inverters, holds a clock-presence
 detector (CKOK) and passes BOOST to the logic's reset only once BOOST has stayed high for
-0.58 to 2.16 us (ls_filter_min and ls_filter_max), so a boost that a load step re-arms
-does not reset it. EN low asserts the reset within 0.76 to 1.91 ns (ls_en_reset). rail_ctrl
+0.55 to 2.02 us (ls_filter_min and ls_filter_max), so a boost that a load step re-arms
+does not reset it. EN low asserts the reset within 1.32 to 3.43 ns (ls_en_reset), and two inverters give the reset an edge of under a nanosecond. rail_ctrl
 (rtl/rail_ctrl.sv, powered from VOUT) rises PG after 64 decisions with no run of more
-than 8 equal decisions, and drops it after 16 equal decisions in a row (lost regulation:
-supply too low, or VG at its limit), or at once when CKOK falls. The transistor and
-d_cosim views are the project's own 44-cell synthesis of the RTL; the flow's timing rows
-judge a 51-cell re-synthesis of the same RTL.
+than 8 equal decisions, and drops it after 32 equal decisions in a row (lost regulation:
+supply too low, or VG at its limit), or at once when CKOK falls or the reset asserts.
+After a RANGE edge with PG high, the loop moves VG to the other range's level in one run
+of up to 76 decisions (ss_cold and ss_hot at 1.62 V), so the fall is blanked for the next
+128 decisions (2.56 us at 50 MHz); a run still going on when the blank ends drops PG at
+once. PG moves at the rising edge of the logic's clock after the decision that sets or
+clears it. The transistor and d_cosim views are the project's own 66-cell synthesis of
+the RTL; the flow's timing rows judge a 75-cell re-synthesis of the same RTL (design
+review F19).
 
 PG in each mode of this version:
 
@@ -180,41 +186,43 @@ PG in each mode of this version:
 |---|---|
 | start-up from EN | rises 4.1 to 8.7 us after EN (schematic, main bench, high range, every corner) |
 | load steps within a range | stays high (schematic, main bench, high range, every corner) |
-| RANGE change | falls, although the rail stays in the DC band, and returns 1.55 to 1.87 us after the edge (schematic, logic under d_cosim, review runs on rail_top at 5 mA, tt and ff_hot, outside CI) |
-| EN falling | falls at once: rail_ls resets the logic 0.76 to 1.91 ns after EN falls (schematic, ls bench, every corner at 1.08 and 1.32 V) and the reset clears PG asynchronously (ctrl_bench). VOUT leaves 1.08 V 79 ns after EN falls at 5 mA and tt. No whole-circuit row measures the lead yet |
+| RANGE change | stays high through the re-settling, the new range's extreme load 1.0 us after the edge and the blank's end (schematic, logic under d_cosim, range_pg bench on rail_top at 5 mA, outside CI: PG drops 0 both ways at every corner but ss_cold_hv from high to low, where ngspice stopped at 1.6 ns, design review F18; that case held on the netlist before the reset's inverters; VOUT 1.123 to 1.254 V) |
+| EN falling | falls at once: rail_ls resets the logic 1.32 to 3.43 ns after EN falls (schematic, ls bench, every corner at 1.08 and 1.32 V) and the reset clears PG asynchronously (ctrl_bench). VOUT leaves 1.08 V 79 ns after EN falls at 5 mA and tt. No whole-circuit row measures the lead yet |
 | clock stops | falls within 1 us: CKOK falls 146 to 661 ns after the clock stops high or low (schematic, ls bench, every corner at 1.08 and 1.32 V) and clears PG at once (ctrl_bench) |
-| supply below its range | falls after 16 equal decisions, once VG is at its limit (RTL and gate level, ctrl_bench; no whole-circuit run) |
+| supply below its range | falls after 32 equal decisions, once VG is at its limit (RTL and gate level, ctrl_bench; no whole-circuit run) |
 
-The RANGE row is a fault of this version (F11 in the design review), not intended
-behaviour. Until it is fixed, you must not take a PG fall within 2 us of a RANGE edge as
-lost regulation.
+A RANGE change while a load step's run is still going on is outside the RANGE protocol:
+the blank starts at the edge whatever the loop is doing, so you must hold the load at
+5 mA from before the edge until t_range after it.
 
 | figure | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
 | PG rise after EN, high range, 240 ohm and steps | 4.11 | 5.29 | 8.65 | us | schematic, logic under d_cosim, main bench at every corner |
 | PG falls during the main bench's load steps | | 0 | 0 | times | schematic, logic under d_cosim, main bench at every corner |
-| PG after reset release | | 63.6 | | cycles | schematic, logic as transistors, supervisor bench, tt |
+| PG after reset release | | 64.4 | | cycles | schematic, logic as transistors, supervisor bench, tt |
 | PG fall after the clock stops | | 253 | | ns | schematic, logic as transistors, supervisor bench, tt |
-| rail_ls and rail_ctrl, PG high, 1.2 V | | 9.2 | | uA | schematic, logic as transistors, supervisor bench, tt |
-| rail_ls and rail_ctrl while PG qualifies, 64 cycles | | 22.3 | | uA | schematic, logic as transistors, supervisor bench, tt |
-| CKOK fall after the clock stops, high or low (ls_clock_stop_high, ls_clock_stop_low) | 146 | | 661 | ns | schematic, ls bench, every corner at VOUT 1.08 and 1.32 V, whole run of 1d91fee |
-| logic reset after BOOST rises (ls_filter_min, ls_filter_max) | 581 | | 2160 | ns | schematic, ls bench, as above |
-| logic reset after EN falls (ls_en_reset) | 0.76 | | 1.91 | ns | schematic, ls bench, as above |
-| reset release after a 100 ns EN pulse ends | 3.8 | | 11.9 | ns | schematic, ls bench, as above |
+| rail_ls and rail_ctrl, PG high, 1.2 V | | 9.6 | | uA | schematic, logic as transistors, supervisor bench, tt |
+| rail_ls and rail_ctrl while PG qualifies, 64 cycles | | 26.6 | | uA | schematic, logic as transistors, supervisor bench, tt |
+| CKOK fall after the clock stops, high or low (ls_clock_stop_high, ls_clock_stop_low) | 146 | | 661 | ns | schematic, ls bench, every corner at VOUT 1.08 and 1.32 V, `signoff sim` outside CI on this version's netlist |
+| logic reset after BOOST rises (ls_filter_min, ls_filter_max) | 550 | | 2016 | ns | schematic, ls bench, as above |
+| logic reset after EN falls (ls_en_reset) | 1.32 | | 3.43 | ns | schematic, ls bench, as above |
+| reset release after a 100 ns EN pulse ends | 1.7 | | 5.2 | ns | schematic, ls bench, as above |
 | reset line's lowest level under a 180 ns BOOST (a load step's) | 1.079 | | 1.318 | V | schematic, ls bench, as above (the level is VOUT) |
-| rail_ls current, its own | 0.17 | | 0.34 | uA | schematic, ls bench, as above |
-| rail_ls and rail_ctrl, PG high, low range | | 10.0 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 1d91fee |
-| rail_ls and rail_ctrl, PG high, high range | | 9.9 | | uA | schematic, logic as transistors, iq bench at tt, whole run of 1d91fee |
+| rail_ls current, its own | 0.47 | | 0.76 | uA | schematic, ls bench, as above |
+| RANGE retimed: RNGS after the capturing edge of CKS | 1.63 | | 5.51 | ns | schematic, ls bench, as above |
+| RANGE retimed: RNGS settled before CKS falls (ls_range_margin) | 3.24 | | 8.10 | ns | schematic, ls bench, as above |
+| rail_ls and rail_ctrl, PG high, low range | | 10.9 | | uA | schematic, logic as transistors, iq bench at tt, `signoff sim` outside CI on this version's netlist |
+| rail_ls and rail_ctrl, PG high, high range | | 10.4 | | uA | schematic, logic as transistors, iq bench at tt, as above |
 | logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
-| worst setup slack, slow corner, 5% derate (ctrl_setup) | | 6.21 | | ns | routed netlist, whole sign-off run |
-| worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.10 | | ns | routed netlist, whole sign-off run |
+| worst setup slack, slow corner, 5% derate (ctrl_setup) | | 3.54 | | ns | routed netlist, `signoff sim` of ctrl_flow on this version |
+| worst hold slack, fast corner, 5% derate (ctrl_hold) | | 0.095 | | ns | routed netlist, as above |
 
 The main bench's PG figures come from the whole run of commit 387c4bf, and the ls bench's
-from the whole run of 1d91fee, where it runs in CI with the logic's pin capacitances as
-its loads. The supervisor bench's figures come from `make supervisor` at tt, outside CI,
-before EN reached rail_ls. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
+from `signoff sim` of this version at every corner, as CI runs it with the logic's pin
+capacitances as its loads. The supervisor bench's figures come from `make supervisor` at
+tt, outside CI, on this version. The benches that measure regulation (dc, step, ripple, psrr, range, reenable,
 startup and the model's step) hold the core and array without the supervisor (rail_reg):
 PG does not act on the rail, and these benches keep the netlist that ran whole at every
 corner before the supervisor, so the supervisor's 3 to 8 fF of gates on CLK, UPB and
@@ -224,9 +232,9 @@ logic as the kit's standard-cell transistors and integrates by backward Euler: u
 ngspice's default second order, and under every tolerance setting tried, ngspice stopped
 one range or the other with "timestep too small", as doc/failures.md records.
 
-The supervisor draws 10.0 uA in the low range against its 8 uA budget, which is on the
+The supervisor draws 10.9 uA in the low range against its 8 uA budget, which is on the
 pending list: the logic's clock pins and the run counter, which must see every decision,
-take most of it.
+take most of it, and RANGE's retimer adds about 0.3 uA.
 
 ## Curves
 

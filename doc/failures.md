@@ -543,3 +543,43 @@ reset as EN rises, as BOOST's fall does. The ls bench now runs in CI at every co
 with its rows (ls_en_reset 0.76 to 1.91 ns). With the kit's cells as its loads it took 24
 CPU-minutes for its ten runs, so the cells became their Liberty pin capacitances, which
 took 2.5 CPU-minutes and moved every row's figure by at most 0.2 ns and 0.03 us.
+
+## Supervisor: a 128-decision blank in the run counter doubled the logic
+Run: the RTL with the run counter widened to 7 bits (fall at 32 equal decisions, at 128
+while a RANGE edge is blanked) and the qualification clock through sg13g2_lgcp_1,
+synthesised (74 cells, 15 flip-flops), and its transistor view alone at tt, 1.2 V, 50 MHz,
+3 us by backward Euler beside the landed 44-cell view, outside CI. Seen: 3 min 55 s
+against 2 min 19 s for the same 3 us, and 8.39 uA against 6.26 uA from VOUT. Cause: the
+wider counter's compares and incrementer, and the clock gate's internal clock inverters,
+which switch in every cycle. Fix: the blank is counted in the qualification counter,
+which is idle while PG is high (one more bit, 7 bits), the run counter saturates at 31,
+and the plain NOR gate stays, made glitch-free by moving PG to the rising edge after its
+decision; RANGE is retimed in rail_ls so that it too changes only while clk is high.
+66 cells, 6.22 uA and 3 min 5 s in the same run.
+
+## iq bench: the stop moved to the logic's reset release
+Run: iq bench at tt, low range, with RANGE retimed in rail_ls and the 66-cell logic as
+transistors; then the same deck by hand with the retimer's nodes set by .ic, with gear's
+second order, with the Sparse solver in place of KLU, and with 0.1 ns steps to 12 ns
+printing RSTB. Seen: "timestep too small" at 10.2 to 10.9 ns, trouble on VDD, in every
+variant run to 3 us; the .ic deck passed when run to 40 ns only, and stopped at 10.2 ns
+when run to 3 us, so the first step sequence alone decides. RSTB, released when the
+presets' BOOST clears RG, rose at 0.1 V/ns through the pull-up of the reset NOR and
+crossed the cells' threshold at 10.3 ns, the point of every stop. Cause: the seven
+RESET_B pins sat at their threshold together for several nanoseconds, the overshooting
+Newton step of the sections above. Fix: rail_ls squares the reset with two inverters, so
+the pins see an edge of well under a nanosecond, and the retimer's four stack nodes got
+their 0.2 fF wire estimates. The low range then ran to its end (iq_low 140.93 uA, tt).
+The same deck with the wire estimates alone also ran to its end (140.92 uA), so these
+runs do not show that the slow edge was the cause: the stop still moves with the step
+sequence (design review F18).
+
+## Main bench: the retimer stopped ff_hot
+Run: main bench at every corner, high range, with RANGE retimed in rail_ls. Seen: tt,
+ss_cold, ss_hot and ss_cold_hv met every row; ff_hot stopped with "timestep too small"
+at 6.93 us, "cause unrecorded". The same run with the Sparse solver in place of KLU, and
+with the 0.2 fF wire estimates on the retimer's stack nodes under KLU, ran to its end
+with the same figures (PG at 4.118 us, 65.94 mV). Cause: the NaN step of the sections
+above, moved by the new nodes. Fix: the wire estimates, which the schematic lacked; the
+solver stays KLU, since Sparse ran the dc bench's ff_hot sample 5 into its stop at
+0.726 us without trtol 10 as KLU does, and stopped the iq bench's low range at 10.4 ns.
