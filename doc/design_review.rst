@@ -387,7 +387,8 @@ and the datasheet's Supervisor section states PG's behaviour as it is.
      - high
      - rail_ls shifts EN into the VOUT domain, and its reset output is a NOR of the
        filter node and EN's inverted level, so EN low asserts the logic's reset within
-       2 ns and the logic clears PG asynchronously.
+       3.5 ns, through the two inverters that square its edge, and the logic clears PG
+       asynchronously.
      - ls_en_reset row (ls bench, every corner, both ends of the rail's window) and
        ctrl_bench (PG cleared by the reset). The whole-circuit lead is not a row yet:
        with the first fix of F11 it was 35 to 89 ns under 20 mA at every corner,

@@ -37,7 +37,7 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
 mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`,
-which calls `make test`, on a clean clone of commit 1d91fee, both configurations). The
+which calls `make test`, on a clean clone of commit 2502e08, both configurations). The
 bench behind each row is the first part of its figure's name in signoff/rail.toml and
 signoff/array.toml. The source column gives signoff's label. In the
 whole-circuit rows, which it labels schematic, the output array is simulated through its
@@ -59,18 +59,18 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
 | ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
 | startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
-| iq_high | <= 300 uA | 254.8 |  |  |  |  | schematic | met |
-| iq_low | <= 150 uA | 140.2 |  |  |  |  | schematic | met |
+| iq_high | <= 300 uA | 255.4 |  |  |  |  | schematic | met |
+| iq_low | <= 150 uA | 140.9 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
 | model_agreement | <= 15 mV | 0.5346 | 0.158 | 1.517 | 1.486 | 3.376 | schematic | met |
-| main_tt | <= 120 mV | 65.52 |  |  |  |  | schematic | met |
-| main_corners | <= 120 mV | 65.52 | 61.78 | 76.16 | 64.57 | 65.91 | schematic | met |
-| device_stress | <= 3.3 V | 2.686 | 2.623 | 2.456 | 2.92 | 2.768 | schematic | met |
+| main_tt | <= 120 mV | 65.19 |  |  |  |  | schematic | met |
+| main_corners | <= 120 mV | 65.19 | 61.78 | 76.12 | 62.55 | 65.9 | schematic | met |
+| device_stress | <= 3.3 V | 2.686 | 2.626 | 2.457 | 2.92 | 2.767 | schematic | met |
 | ctrl_bench | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_reset | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_route | <= 0  | 0 |  |  |  |  | configured | met |
-| ctrl_setup | >= 0 ns | 6.208 |  |  |  |  | configured | met |
-| ctrl_hold | >= 0 ns | 0.1 |  |  |  |  | configured | met |
+| ctrl_setup | >= 0 ns | 3.542 |  |  |  |  | configured | met |
+| ctrl_hold | >= 0 ns | 0.095 |  |  |  |  | configured | met |
 | step_high_min_band | >= 1.08 V | 1.102 | 1.107 | 1.094 | 1.102 | 1.093 | schematic | met |
 | step_high_max_band | <= 1.32 V | 1.28 | 1.278 | 1.287 | 1.28 | 1.286 | schematic | met |
 | step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.14 | 1.128 | schematic | met |
@@ -94,15 +94,16 @@ own rows (track_dvgs) simulate Magic's full extraction.
 | cmp_shift_r10k | >= -1 <= 1 mV | -0.036 | -0.024 | 0.3438 | -0.048 | 0 | schematic | met |
 | cmp_shift_mismatch | >= -1 <= 1 mV | 0.072 | 0.012 | 0.012 | 0.036 | -0.012 | schematic | met |
 | cmp_decide | <= 3 ns | 1.29 | 1.736 | 2.197 | 1.1 | 1.143 | schematic | met |
-| ls_filter_min | >= 0.3 us | 0.6734 | 0.8282 | 0.9314 | 0.8282 | 0.5812 | schematic | met |
-| ls_filter_max | <= 2.5 us | 1.365 | 2.16 | 1.723 | 2.16 | 0.9396 | schematic | met |
-| ls_en_reset | <= 10 ns | 1.365 | 1.787 | 1.911 | 1.802 | 1.139 | schematic | met |
+| ls_filter_min | >= 0.3 us | 0.6234 | 0.7653 | 0.8713 | 0.7653 | 0.5505 | schematic | met |
+| ls_filter_max | <= 2.5 us | 1.243 | 2.016 | 1.576 | 2.016 | 0.8774 | schematic | met |
+| ls_en_reset | <= 10 ns | 2.471 | 3.415 | 3.387 | 3.433 | 1.99 | schematic | met |
 | ls_clock_stop_high | <= 1000 ns | 379.7 | 649.1 | 498.2 | 649.1 | 251.7 | schematic | met |
-| ls_clock_stop_low | <= 1000 ns | 387.7 | 656.8 | 506.6 | 660.7 | 260.6 | schematic | met |
-| main_pg_rise | <= 15 us | 5.287 | 8.648 | 8.648 | 5.027 | 4.107 | schematic | met |
+| ls_clock_stop_low | <= 1000 ns | 387.7 | 656.8 | 506.6 | 660.6 | 260.6 | schematic | met |
+| ls_range_margin | >= 2 ns | 5.758 | 3.366 | 4.503 | 3.238 | 6.997 | schematic | met |
+| main_pg_rise | <= 15 us | 5.278 | 8.658 | 8.658 | 5.038 | 4.098 | schematic | met |
 | main_pg_hold | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | model_dc_band | <= 35 mV | 8.504 | 10.89 | 13.11 | 10.66 | 13.91 | schematic | met |
-| track_dvgs | >= -4 <= 4 mV | 0.1856 | 0.1897 | 0.1917 | 0.1896 | 0.1969 | layout | met |
+| track_dvgs | >= -4 <= 4 mV | 0.1908 | 0.1897 | 0.1919 | 0.1853 | 0.192 | layout | met |
 | track_dvgs_mismatch | >= -4 <= 4 mV | 2.431 |  |  |  |  | layout | met |
 
 <!-- end of results -->
@@ -112,16 +113,16 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The last whole run (`.ci/run` on a clean clone of 1d91fee, 8 cores, with an empty HOME)
+The last whole run (`.ci/run` on a clean clone of 2502e08, 8 cores, with an empty HOME)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
-failures are the two rows on the pending list, in 62.3 minutes (signoff 3592 s), against
-the project's 30 minute aim. The iq bench holds the logic as the kit's standard-cell
-transistors, integrated by backward Euler, and its two runs end last. The process time
-was 425 CPU-minutes. signoff's per-run figures summed to 404 for the whole circuit: dc 90,
-startup 68, iq 66, main 66, step 31, range 28, reenable 27, ripple 16, psrr 5, cmp 3, ls
-2.5, cmp_offset 2; and 21 for the array's track rows. The planted faults took 216 s. The
-ls bench is the only bench added since the run of 387c4bf, whose whole-circuit benches
-summed to 432 CPU-minutes with figures within 0.2 uA and 0.02 mV of these. The main
+failures are the two rows on the pending list, in 70.0 minutes (signoff 4112 s, over the
+Makefile's 3600 s ceiling line, which gates nothing), against the project's 30 minute aim.
+The iq bench holds the logic as the kit's standard-cell transistors, integrated by
+backward Euler, and its two runs end last. The process time was 393 CPU-minutes, against
+372 for 0eb05a8 and 425 for 1d91fee. signoff's per-run figures, each a run's wall time
+from its deck to its log, summed to 437 for the whole circuit: startup 114, dc 80, iq 72, main 58, step 34, ripple
+25, range 22, reenable 21, psrr 5, ls 3, cmp 3, cmp_offset 2; and 21 for the array's track
+rows. The planted faults took 201 s. The main
 bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
 ngspice otherwise lowers its truncation tolerance beside XSPICE devices and doubles the
 time points. Every row of the table is met but these:
@@ -136,13 +137,14 @@ time points. Every row of the table is met but these:
 The power-good supervisor (rail_ls, rail_ctrl) is wired into rail_top, and PG is a port:
 in the main bench PG rises 4.1 to 8.6 us after EN and stays high through the load steps at
 every corner. With its logic as the kit's standard-cell transistors (iq bench) it draws
-10.0 uA in the low range against its 8 uA budget, which stands on the pending list.
+10.9 uA in the low range against its 8 uA budget, which stands on the pending list.
 
 PG holds through RANGE changes: after an edge with PG high the logic blanks its fall for
 128 decisions while the loop moves VG to the other range (design review F11, ctrl_bench;
-on rail_top outside CI, where nine of its ten runs held PG and the tenth stopped in ngspice). EN low resets the supervisor within 2 ns, so PG
-falls as EN does (F12, ls bench at every corner). The regulation benches still hold the
-regulator without the supervisor, because its load moves ngspice's "timestep too small"
+on rail_top outside CI, where nine of its ten runs held PG and the tenth stopped in
+ngspice). EN low resets the supervisor within 3.5 ns, so PG falls as EN does (F12, ls
+bench at every corner). The regulation benches still hold the regulator without the
+supervisor, because its load moves ngspice's "timestep too small"
 stops (F18). The cause of those stops is found: the kit's PSP103 has no Newton limiting
 under OSDI, and ngspice retries a failed step from the diverged iterate (doc/failures.md).
 The rows that will cover F18 and the whole-circuit PG rows are not built yet and stand on
