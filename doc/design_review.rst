@@ -237,8 +237,8 @@ Each finding below was shown by a run at one corner on the first cut.
        and t_lock_us, and rows hold the lock 0.3 us ahead of each window.
      - preset benches (boost_t0, t_lock_us)
    * - F7
-     - With the clock stopped VG droops about 1 mV/us and the rail leaves the DC band
-       after 25-35 us, and nothing detects it.
+     - With the clock stopped VG droops and the rail leaves the DC band, and nothing
+       detects it.
      - medium
      - The supervisor's clock-presence detector in rail_ls pulls PG low within 1 us of
        the clock stopping (253 ns at tt, supervisor bench). The datasheet still states the
@@ -428,3 +428,23 @@ and the datasheet's Supervisor section states PG's behaviour as it is.
        PG's buffer is only in the d_cosim wrapper.
      - ctrl_bench and ctrl_reset at RTL and gate level; ctrl_setup and ctrl_hold on the
        routed netlist; the views are listed in signoff/pending (rail-ctrl-views)
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F20
+     - The documents overstated the stopped clock's time in band, left out that the RTL
+       needs delayed cell outputs, and gave the lumped array's step figures as the drawn
+       array's.
+     - low
+     - Statements corrected.
+     - runs outside CI

@@ -45,8 +45,11 @@ lumped extraction
 (layout/lump.py: M1 in four segments, strap resistances from the drawn metal, Magic's
 wiring capacitance) and every other block as schematic transistors with estimated wire
 loads; the supervisor's logic runs under d_cosim in the main bench and as the kit's
-standard-cell transistors in the iq bench. The array's
-own rows (track_dvgs) simulate Magic's full extraction.
+standard-cell transistors in the iq bench. Each M1 segment of the lumped extraction is one
+device of 750 fingers, to which the kit's model gives a single gate-contact resistance
+where the drawn fingers have one each, so the step and deviation figures are pessimistic
+against the drawn array. The array's own rows (track_dvgs) simulate Magic's full
+extraction.
 
 <!-- results: written by tools/results_table.py from the last whole sign-off run -->
 
@@ -192,8 +195,10 @@ These are not protected in this version:
 
 - a short on VOUT, since the replica does not see it and M1 would carry amps;
 - VREF far above 1.000 V, which drives VOUT towards VDD;
-- CLK stopped for more than about 25 us, after which VG has drooped out of the DC band;
-  PG falls within 1 us of the stop, but nothing restarts the clock.
+- CLK stopped. VG then droops, and the rail leaves the DC band within tens of
+  microseconds (in less than 25 us at the slow, hot corner at 1.62 V, schematic with the
+  lumped array, a 10 mA run with the clock stopped, outside CI). PG falls within 1 us of
+  the stop, but nothing restarts the clock.
 
 ## Files
 

@@ -5,7 +5,10 @@ logic of a SerDes retimer from a 1.62 to 1.98 V supply, with no decoupling on th
 from -40 to 105 C. Every figure below names the run that made it and whether it comes
 from the schematic, the extracted layout or the model. In the whole-circuit rows the
 output array is simulated through its lumped extraction and every other block as
-schematic transistors with estimated wire loads.
+schematic transistors with estimated wire loads. There each of M1's four segments is one
+device of 750 fingers, to which the kit's model gives a single gate-contact resistance
+where the drawn fingers have one each, so the step and deviation figures are pessimistic
+against the drawn array.
 
 ## Function
 
@@ -67,8 +70,10 @@ them:
 
 - a short on VOUT, which the replica does not see, so M1 would carry amps;
 - VREF far above 1.000 V, which drives VOUT towards VDD;
-- a stopped clock, since VG then droops by about 1 mV/us and the rail leaves the DC band
-  after 25 to 35 us; PG falls within 1 us of the stop, but nothing restarts the clock.
+- a stopped clock. VG then droops, and the rail leaves the DC band within tens of
+  microseconds (in less than 25 us at the slow, hot corner at 1.62 V, schematic with the
+  lumped array, a 10 mA run with the clock stopped, outside CI). PG falls within 1 us of
+  the stop, but nothing restarts the clock.
 
 ## Main figures
 
@@ -172,6 +177,10 @@ does not reset it. EN low asserts the reset within 1.32 to 3.43 ns (ls_en_reset)
 (rtl/rail_ctrl.sv, powered from VOUT) rises PG after 64 decisions with no run of more
 than 8 equal decisions, and drops it after 32 equal decisions in a row (lost regulation:
 supply too low, or VG at its limit), or at once when CKOK falls or the reset asserts.
+The RTL relies on the delay of the decision latch's output, so you must simulate it with
+the cells' register and latch outputs delayed, as the logic bench does. With zero-delay
+cell models the run counter never clears and PG stays low. The synthesised netlist passes
+the logic bench with either set of models.
 After a RANGE edge with PG high, the loop moves VG to the other range's level in one run
 of up to 76 decisions (ss_cold and ss_hot at 1.62 V), so the fall is blanked for the next
 128 decisions (2.56 us at 50 MHz); a run still going on when the blank ends drops PG at
@@ -213,7 +222,7 @@ the blank starts at the edge whatever the loop is doing, so you must hold the lo
 | RANGE retimed: RNGS settled before CKS falls (ls_range_margin) | 3.24 | | 8.10 | ns | schematic, ls bench, as above |
 | rail_ls and rail_ctrl, PG high, low range | | 10.9 | | uA | schematic, logic as transistors, iq bench at tt, `signoff sim` outside CI on this version's netlist |
 | rail_ls and rail_ctrl, PG high, high range | | 10.4 | | uA | schematic, logic as transistors, iq bench at tt, as above |
-| logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
+| logic bench failures (ctrl_bench) | | 0 | | | RTL and gate level in Icarus, the kit's cell models with register and latch outputs delayed 0.1 ns, whole sign-off run |
 | unknown outputs after reset (ctrl_reset) | | 0 | | | RTL and gate level in Icarus, whole sign-off run |
 | routing violations (ctrl_route) | | 0 | | | kit's OpenROAD flow, whole sign-off run |
 | worst setup slack, slow corner, 5% derate (ctrl_setup) | | 3.54 | | ns | routed netlist, `signoff sim` of ctrl_flow on this version |

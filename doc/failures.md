@@ -583,3 +583,33 @@ with the same figures (PG at 4.118 us, 65.94 mV). Cause: the NaN step of the sec
 above, moved by the new nodes. Fix: the wire estimates, which the schematic lacked; the
 solver stays KLU, since Sparse ran the dc bench's ff_hot sample 5 into its stop at
 0.726 us without trtol 10 as KLU does, and stopped the iq bench's low range at 10.4 ns.
+
+## Datasheet: the stopped clock's droop taken from an estimate
+Run: rail_reg with the lumped array at 10 mA, VREF 1.000 V, CLK at 50 MHz through 50 ohm
+stopped low at 2.195 us, run to 32 us, tt and ss_hot (a throwaway deck outside CI, not
+committed). Seen: VG fell 1.62 mV/us at tt from 2.3 to 27.2 us, and at ss_hot 2.3 mV/us
+over the first 2.7 us and 1.9 mV/us from 17.2 to 27.2 us. VOUT crossed 1.165 V 26.7 us
+after the stop at tt and 14.6 us after it at ss_hot. Cause: the datasheet's 1 mV/us and
+25 to 35 us came from an estimate in the design review, which no bench checked. Fix: the datasheet,
+README and design review F7 give no rate, and state the band exit as within tens of
+microseconds, under 25 us at ss_hot.
+
+## Datasheet: the RTL needs delayed cell outputs
+Run: ctrl_tb in Icarus on rtl/rail_ctrl.sv with the kit's cell models as the logic bench
+copies them but without its 0.1 ns on Q and Q_N, then on the synthesised netlist with the
+same models (outside CI). Seen: 1294 mismatches on the RTL, with PG never high, and 0 on
+the netlist. ctrl_reset_tb gave 0 unknown outputs either way. Cause: last_latch opens on
+the clk edge that clocks the high run bits through run_gate, so at zero delay those flops
+read the new decision and the run counter never clears. Fix: the datasheet's Supervisor
+section says that the RTL must be simulated with the cells' register and latch outputs
+delayed, and the ctrl_bench row names those models.
+
+## Datasheet: the lumped M1 segments carry one gate-contact resistance each
+Read: layout/lump.py, which writes each of M1's four segments as one sg13_hv_nmos of
+750 fingers, and the kit's PSP103 source, whose gate resistance is RSHG's term plus NF
+times RGO per finger with the current scaled by MULT times NF. With the hv NMOS card's
+RGO of 35 ohm, a 750-finger instance sees about 35 ohm in its gate, where the drawn
+fingers, one device each, see RGO shared among 750. Not run here: no step was simulated
+with another netlist of the array. Cause: the lumped netlist merges the fingers that the
+model treats as one gate contact. Fix: the README and datasheet say that the step and
+deviation figures are pessimistic against the drawn array. The netlist is unchanged.
