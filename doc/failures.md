@@ -613,3 +613,16 @@ fingers, one device each, see RGO shared among 750. Not run here: no step was si
 with another netlist of the array. Cause: the lumped netlist merges the fingers that the
 model treats as one gate contact. Fix: the README and datasheet say that the step and
 deviation figures are pessimistic against the drawn array. The netlist is unchanged.
+
+## iq bench: both runs past signoff's 60-minute time-out
+Run: `.ci/run` on a clean clone of 16d92f7 (documents changed since 2502e08, netlists
+and benches the same), 8 cores, empty HOME; then the iq bench alone at tt, high range,
+on the same machine with nothing else running. Seen: the clean-clone run ended SIGNOFF
+FAIL for the whole circuit, because iq_high and iq_low had not finished after 60
+minutes. The other rows passed or failed as in the run of 2502e08 (range_vin and
+reenable_vin unmet and pending, faults 4 of 4, array SIGNOFF PASS), in 97.3 minutes and
+597 CPU-minutes of process time. The run alone took 58.9 minutes and gave 255.4 uA, the
+figure of 2502e08's run, where a run took about 36 minutes. Cause: a slower machine, as
+the figure is unchanged, and in CI the load of the other runs. The time steps were not
+counted. Fix: none yet. The bench's cost is the open item of the run's budget, and no
+time-out is raised.
