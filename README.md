@@ -36,7 +36,7 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 ## Results
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
-mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`,
+mismatch, over its samples. The figures come from the last whole sign-off that ran every row (`.ci/run`,
 which calls `make test`, on a clean clone of commit 2502e08, both configurations). The
 bench behind each row is the first part of its figure's name in signoff/rail.toml and
 signoff/array.toml. The source column gives signoff's label. In the
@@ -116,7 +116,10 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The last whole run (`.ci/run` on a clean clone of 2502e08, 8 cores, with an empty HOME)
+The clean-clone run of 16d92f7 (documents changed since 2502e08) ended `SIGNOFF FAIL` for
+the whole circuit, because the iq bench's two runs had not finished after signoff's
+60-minute time-out on a slower machine (97.3 minutes in all, doc/failures.md). The last
+whole run that ran every row (`.ci/run` on a clean clone of 2502e08, 8 cores, with an empty HOME)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
 failures are the two rows on the pending list, in 70.0 minutes (signoff 4112 s, over the
 Makefile's 3600 s ceiling line, which gates nothing), against the project's 30 minute aim.
