@@ -448,3 +448,30 @@ Review of the documents
      - low
      - Statements corrected.
      - runs outside CI
+
+Review of the layout
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F21
+     - Rule M3.e (Mn.e of the kit's rules): a space of at least 0.24 um beside a Metal3
+       line wider than 0.39 um over a run of more than 1.0 um. The Metal3 tap on one of
+       M2's source strips lay 0.22 um from the VDD stripe at (148.31, 75.2), over the
+       tap's 4.6 um run; the Check section of the specification asks for zero DRC
+       errors.
+     - high
+     - rail_array places each M2 source tap (0.6 um of Metal3) so that it keeps
+       0.24 um from the stripes on both sides of its channel. M2's centroid lies on
+       M1's (offset 0.00 um, as the drawing script reports it).
+     - array's drc runs the kit's deck, which does not flag this space: its Mn.e
+       check finds nothing in the array either way, and no CI run covers the rule.
+       The rule's text, read as a space check on Metal2 to Metal5 by a KLayout script
+       outside the project, finds one space before the fix and none after it.

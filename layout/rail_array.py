@@ -52,6 +52,8 @@ PERIOD = 20.0                   # Metal3 stripes, with a channel for VREP in the
 STRIPES = [("VOUT", 0.0, 3.4), ("VDD", 4.0, 8.2), ("VG", 11.8, 12.8), ("VDD", 13.4, 16.0),
            ("VOUT", 16.6, 20.0)]
 CHANNEL = (8.2, 11.8)
+REP_TAP = 0.6                   # Metal3 tap on M2's source, one Via3 column with enclosure
+REP_SPACE = 0.24                # tap to the stripes beside it, Mn.e (stripes wider than 0.39 um)
 BUS = 20.0                      # height of the VOUT and VDD buses
 SERPENTINE_WIDTH = 0.5          # Metal4, M2's source strap
 REP_LINE = 0.8                  # Metal4 line from each M2 pair
@@ -170,7 +172,8 @@ for r in range(ROWS):
     nets[0], nets[gates] = nets[1], nets[gates - 1]
     rep = None
     if r in pair_rows:
-        low, high = channels[r] * PERIOD + CHANNEL[0] + 0.51, channels[r] * PERIOD + CHANNEL[1] - 0.51
+        margin = REP_TAP / 2 + REP_SPACE
+        low, high = channels[r] * PERIOD + CHANNEL[0] + margin, channels[r] * PERIOD + CHANNEL[1] - margin
         rep = next(j for j in range(3, gates - 2, 2) if low <= strip_x[j] <= high)
         nets[rep] = "R"
         m2_x += [0.5 * sum(gate_x[rep - 1]), 0.5 * sum(gate_x[rep])]
@@ -208,9 +211,10 @@ for r in range(ROWS):
         box(top, "Metal2", 0, y + band_vout[0], xr - 0.5, y + band_vout[1])
         box(top, "Metal2", xr + 0.5, y + band_vout[0], row_width, y + band_vout[1])
         box(top, "Metal2", xr - 0.2, y + band_vout[0], xr + 0.2, y + band_vout[1])
-        box(top, "Metal3", xr - 0.3, y + band_vout[0], xr + 0.3, y + band_vout[1])
+        box(top, "Metal3", xr - REP_TAP / 2, y + band_vout[0], xr + REP_TAP / 2, y + band_vout[1])
         count["via2_rep"] += via_array(top, "Via2", xr - 0.2, y + band_vout[0], xr + 0.2, y + band_vout[1])
-        count["via3_rep"] += via_array(top, "Via3", xr - 0.3, y + band_vout[0], xr + 0.3, y + band_vout[1])
+        count["via3_rep"] += via_array(top, "Via3", xr - REP_TAP / 2, y + band_vout[0], xr + REP_TAP / 2,
+                                       y + band_vout[1])
         rep_taps.append((xr, y + band_vout[1], r))
     box(top, "Metal2", 0, y + band_vdd[0], row_width, y + band_vdd[1])
 
