@@ -408,7 +408,8 @@ and the datasheet's Supervisor section states PG's behaviour as it is.
        the operating point. Four shared settings were tried: a 0.1 ns or 50 ps step limit
        runs every tried case but the iq bench's high range (not run to its end), at 2.7
        to 3.6 times the cost of a dc run (doc/failures.md), which the whole run cannot
-       carry. No setting is adopted.
+       carry. No setting is adopted. On the present array (F21) four of the dc bench's
+       80 mismatch runs stop, so dc_mean stands on the pending list.
      - none yet
    * - F19
      - The flow routes 51 cells re-synthesised from the RTL, while the transistor view,

@@ -137,6 +137,10 @@ time points. Every row of the table is met but these:
   against the design's 1.55 V budget, while every device stays within its 3.3 V rating
   (range_stress and reenable_stress). Three attempts are recorded in doc/failures.md, and
   both rows stand on the pending list (signoff/pending).
+- dc_mean: 4 of its 80 mismatch runs stop with ngspice's "timestep too small" (design
+  review F18) at tt, ss_cold, ss_cold_hv and ff_hot in the low range; its other runs give
+  1.191 to 1.214 V, and the four, rerun outside CI by backward Euler, 1.193 to 1.204 V.
+  The row stands on the pending list.
 - The stretch row psrr_100mhz reaches 18.4 dB against 20 dB. It is printed and gates
   nothing.
 

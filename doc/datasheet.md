@@ -79,7 +79,8 @@ them:
 
 The README's table of results holds every row of the specification and of the project,
 with its limit and the worst figure at each corner, and names its runs. The table below
-comes from the whole run of commit 387c4bf (`make test` on a clean clone).
+comes from the whole run of commit 387c4bf (`make test` on a clean clone), except
+where a row names another run.
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
@@ -94,9 +95,13 @@ comes from the whole run of commit 387c4bf (`make test` on a clean clone).
 | comparator offset, input-referred, 30 samples | | 1.80 (sigma) | | mV | schematic, cmp_offset bench |
 | comparator decision time | 1.10 | 1.29 | 2.20 | ns | schematic, cmp bench |
 | supply rejection at 100 MHz, 10 mA | | 18.4 | | dB | schematic with lumped array, psrr bench |
-| M2 against M1 gate-source voltage, 30 samples | -1.56 | 0.19 | 2.43 | mV | extracted layout (Magic), track bench |
+| M2 against M1 gate-source voltage, 30 samples | -1.63 | 0.19 | 3.11 | mV | extracted layout (Magic), track bench, whole run of ab6268f |
 
 The min and max columns are the extremes over the five corners and both ranges.
+
+On the present array, 4 of the dc bench's 80 mismatch runs stop with "timestep too small"
+(whole run of ab6268f); its other runs give 1.191 to 1.214 V. The four, rerun outside CI by
+backward Euler, give 1.193 to 1.204 V. The row dc_mean stands on the pending list.
 
 ## Quiescent current by block
 
