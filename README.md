@@ -36,10 +36,11 @@ den Besten and Nauta, *Embedded 5V-to-3.3V Voltage Regulator for Supplying Digit
 ## Results
 
 The table holds the worst figure at each corner, over both ranges and, where a row draws
-mismatch, over its samples. The figures come from the last whole sign-off that ran every row (`.ci/run`,
-which calls `make test`, on a clean clone of commit 2502e08, both configurations). The
-bench behind each row is the first part of its figure's name in signoff/rail.toml and
-signoff/array.toml. The source column gives signoff's label. In the
+mismatch, over its samples. The figures come from the last whole sign-off (`.ci/run`, which
+calls `make test`, on a clean clone of commit e885ac8, both configurations), where dc_mean
+has no figure because four of its runs stopped (below). The bench behind each row is the
+first part of its figure's name in signoff/rail.toml and signoff/array.toml. The source
+column gives signoff's label. In the
 whole-circuit rows, which it labels schematic, the output array is simulated through its
 lumped extraction
 (layout/lump.py: M1 in four segments, strap resistances from the drawn metal, Magic's
@@ -55,20 +56,20 @@ extraction.
 
 | row | limit | tt | ss_cold | ss_hot | ss_cold_hv | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| dc_mean | >= 1.165 <= 1.235 V | 1.208 | 1.192 | 1.191 | 1.191 | 1.214 | schematic | met |
+| dc_mean | >= 1.165 <= 1.235 V |  |  |  |  |  |  | no figure, pending |
 | step_high_min | >= 1.08 V | 1.137 | 1.138 | 1.123 | 1.133 | 1.132 | schematic | met |
 | step_high_max | <= 1.32 V | 1.244 | 1.24 | 1.245 | 1.242 | 1.255 | schematic | met |
-| step_low_min | >= 1.08 V | 1.169 | 1.169 | 1.162 | 1.171 | 1.168 | schematic | met |
-| step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.218 | 1.236 | schematic | met |
-| ripple | <= 15 mV | 8.316 | 6.904 | 5.301 | 10.88 | 6.401 | schematic | met |
+| step_low_min | >= 1.08 V | 1.169 | 1.169 | 1.162 | 1.167 | 1.168 | schematic | met |
+| step_low_max | <= 1.32 V | 1.225 | 1.217 | 1.226 | 1.217 | 1.236 | schematic | met |
+| ripple | <= 15 mV | 8.316 | 6.904 | 5.299 | 10.88 | 6.402 | schematic | met |
 | startup | <= 15 us | 3.809 | 7.082 | 7.062 | 3.568 | 2.658 | schematic | met |
 | iq_high | <= 300 uA | 255.4 |  |  |  |  | schematic | met |
 | iq_low | <= 150 uA | 140.9 |  |  |  |  | schematic | met |
 | psrr_100mhz | >= 20 dB | 18.37 (miss) |  |  |  |  | schematic | missed, stretch |
-| model_agreement | <= 15 mV | 0.5346 | 0.158 | 1.517 | 1.486 | 3.376 | schematic | met |
+| model_agreement | <= 15 mV | 0.5346 | 0.161 | 1.517 | 1.485 | 3.372 | schematic | met |
 | main_tt | <= 120 mV | 65.19 |  |  |  |  | schematic | met |
-| main_corners | <= 120 mV | 65.19 | 61.78 | 76.12 | 62.55 | 65.9 | schematic | met |
-| device_stress | <= 3.3 V | 2.686 | 2.626 | 2.457 | 2.92 | 2.767 | schematic | met |
+| main_corners | <= 120 mV | 65.19 | 61.91 | 76.12 | 62.55 | 65.9 | schematic | met |
+| device_stress | <= 3.3 V | 2.686 | 2.621 | 2.457 | 2.92 | 2.767 | schematic | met |
 | ctrl_bench | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_reset | <= 0  | 0 |  |  |  |  | configured | met |
 | ctrl_route | <= 0  | 0 |  |  |  |  | configured | met |
@@ -76,9 +77,9 @@ extraction.
 | ctrl_hold | >= 0 ns | 0.095 |  |  |  |  | configured | met |
 | step_high_min_band | >= 1.08 V | 1.102 | 1.107 | 1.094 | 1.102 | 1.093 | schematic | met |
 | step_high_max_band | <= 1.32 V | 1.28 | 1.278 | 1.287 | 1.28 | 1.286 | schematic | met |
-| step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.14 | 1.128 | schematic | met |
-| step_low_max_band | <= 1.32 V | 1.261 | 1.256 | 1.265 | 1.257 | 1.266 | schematic | met |
-| range_change_min | >= 1.08 V | 1.135 | 1.138 | 1.123 | 1.14 | 1.133 | schematic | met |
+| step_low_min_band | >= 1.08 V | 1.134 | 1.138 | 1.131 | 1.136 | 1.128 | schematic | met |
+| step_low_max_band | <= 1.32 V | 1.261 | 1.256 | 1.265 | 1.255 | 1.266 | schematic | met |
+| range_change_min | >= 1.08 V | 1.135 | 1.138 | 1.125 | 1.14 | 1.133 | schematic | met |
 | range_change_max | <= 1.32 V | 1.242 | 1.242 | 1.246 | 1.243 | 1.255 | schematic | met |
 | range_stress | <= 3.3 V | 2.703 | 2.653 | 2.499 | 2.944 | 2.782 | schematic | met |
 | range_vin | <= 1.55 V | 1.459 | 1.456 | 1.393 | 1.608 (miss) | 1.505 | schematic | missed, pending |
@@ -90,7 +91,7 @@ extraction.
 | preset_boost_step | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | preset_lock_step | <= 0.3 us | 0.08723 | 0.08835 | 0.08863 | 0.1069 | 0.08694 | schematic | met |
 | preset_boost_ripple | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| preset_lock_ripple | <= 0.2 us | 0.08724 | 0.08837 | 0.08863 | 0.06659 | 0.04707 | schematic | met |
+| preset_lock_ripple | <= 0.2 us | 0.08724 | 0.08836 | 0.08863 | 0.06659 | 0.04707 | schematic | met |
 | preset_boost_range | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | preset_lock_range | <= 0.3 us | 0.08723 | 0.08833 | 0.08863 | 0.1069 | 0.04705 | schematic | met |
 | cmp_offset_sigma | <= 2.5 mV | 1.798 |  |  |  |  | schematic | met |
@@ -106,8 +107,8 @@ extraction.
 | main_pg_rise | <= 15 us | 5.278 | 8.658 | 8.658 | 5.038 | 4.098 | schematic | met |
 | main_pg_hold | <= 0  | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | model_dc_band | <= 35 mV | 8.504 | 10.89 | 13.11 | 10.66 | 13.91 | schematic | met |
-| track_dvgs | >= -4 <= 4 mV | 0.1908 | 0.1897 | 0.1919 | 0.1853 | 0.192 | layout | met |
-| track_dvgs_mismatch | >= -4 <= 4 mV | 2.431 |  |  |  |  | layout | met |
+| track_dvgs | >= -4 <= 4 mV | 0.1921 | 0.1896 | 0.1918 | 0.1895 | 0.1922 | layout | met |
+| track_dvgs_mismatch | >= -4 <= 4 mV | 3.11 |  |  |  |  | layout | met |
 
 <!-- end of results -->
 
@@ -116,19 +117,17 @@ compares the model with the whole circuit on that netlist, model_dc_band is the 
 own figure, and the ctrl rows come from Icarus (RTL and gate level) and the routed netlist
 of the kit's OpenROAD flow, which signoff labels "configured".
 
-The clean-clone run of 16d92f7 (documents changed since 2502e08) ended `SIGNOFF FAIL` for
-the whole circuit, because the iq bench's two runs had not finished after signoff's
-60-minute time-out on a slower machine (97.3 minutes in all, doc/failures.md). The last
-whole run that ran every row (`.ci/run` on a clean clone of 2502e08, 8 cores, with an empty HOME)
+The last whole run (`.ci/run` on a clean clone of e885ac8, 8 cores, with an empty HOME)
 ended `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the whole circuit, whose only
-failures are the two rows on the pending list, in 70.0 minutes (signoff 4112 s, over the
+failures are the three rows on the pending list, in 71.8 minutes (signoff 4179 s, over the
 Makefile's 3600 s ceiling line, which gates nothing), against the project's 30 minute aim.
 The iq bench holds the logic as the kit's standard-cell transistors, integrated by
-backward Euler, and its two runs end last. The process time was 393 CPU-minutes, against
-372 for 0eb05a8 and 425 for 1d91fee. signoff's per-run figures, each a run's wall time
-from its deck to its log, summed to 437 for the whole circuit: startup 114, dc 80, iq 72, main 58, step 34, ripple
-25, range 22, reenable 21, psrr 5, ls 3, cmp 3, cmp_offset 2; and 21 for the array's track
-rows. The planted faults took 201 s. The main
+backward Euler, and its two runs end last. The process time was 443 CPU-minutes, against
+393 for 2502e08. signoff's per-run figures, each a run's wall time from its deck to its
+log, summed to 421 for the whole circuit: dc 92, iq 84, main 68, startup 60, step 33,
+reenable 27, range 26, ripple 19, psrr 5, ls 4, cmp 3, cmp_offset 2; and 22 for the
+array's track rows. The planted faults took 238 s for the whole circuit and 32 s for the
+array. The main
 bench holds the supervisor's logic under d_cosim, and sets `.option xtrtol=7`, since
 ngspice otherwise lowers its truncation tolerance beside XSPICE devices and doubles the
 time points. Every row of the table is met but these:
@@ -138,9 +137,10 @@ time points. Every row of the table is met but these:
   (range_stress and reenable_stress). Three attempts are recorded in doc/failures.md, and
   both rows stand on the pending list (signoff/pending).
 - dc_mean: 4 of its 80 mismatch runs stop with ngspice's "timestep too small" (design
-  review F18) at tt, ss_cold, ss_cold_hv and ff_hot in the low range; its other runs give
-  1.191 to 1.214 V, and the four, rerun outside CI by backward Euler, 1.193 to 1.204 V.
-  The row stands on the pending list.
+  review F18) at tt, ss_cold, ss_cold_hv and ff_hot in the low range, the same four in
+  the whole runs of ab6268f and e885ac8; its other runs give 1.191 to 1.214 V (schematic
+  with the lumped array), and the four, rerun outside CI by backward Euler, 1.193 to
+  1.204 V. The row stands on the pending list.
 - The stretch row psrr_100mhz reaches 18.4 dB against 20 dB. It is printed and gates
   nothing.
 
